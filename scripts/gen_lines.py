@@ -1,83 +1,135 @@
 #!/usr/bin/env python3
-"""Write ip/pundel_lines.spice, the signal and reference delay lines as one array."""
+"""Write ip/pundel_lines.spice, the signal and reference delay lines as one array.
+
+The array plan (which unit, dummy and tap sits in which column of the two
+rows) and the device sizes live here, and the layout script reads both.
+"""
 
 import argparse
 from pathlib import Path
 
-SIGNAL_UNITS = 100          # N_S
+SIGNAL_UNITS = 64           # N_S
 TAP_SHIFT = 2               # taps sit two units late to cancel the SIG path's extra gates
-CLEAR_BEFORE = 28           # CLR comes this many units before the signal end
+CLEAR_BEFORE = 32           # CLR comes this many units before the signal end
 DONE_AFTER = 8              # DONE comes this many units after tap 31
 TAPS = 31
 
-UNIT = """\
-* One unit: two inverters, a PMOS varactor on each output
-.subckt pundel_lines_unit A Y VAR VDD VSS
-xn1 M A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; drive sets t0 with the varactor load
-xp1 M A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; twice the NMOS for equal edges
-xn2 Y M VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; as the first inverter
-xp2 Y M VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; as the first inverter
-xv1 M VAR M VDD sg13_lv_pmos w=0.8u l=0.5u ; L=0.5u keeps the channel quasi-static at 100 ps edges
-xv2 Y VAR Y VDD sg13_lv_pmos w=0.8u l=0.5u ; same on the second node, so both edges are modulated
-.ends pundel_lines_unit
+# Device sizes in um (width, length), with the reason for each
+UNIT = {
+    "n1": (0.4, 0.13, "pulls M down on the launched edge, so it is the stronger half"),
+    "p1": (0.6, 0.13, "only resets M, sized so the reset edge keeps pace with the launched one"),
+    "n2": (0.3, 0.13, "only resets Y"),
+    "p2": (0.8, 0.13, "pulls Y up on the launched edge; the high threshold also reads M early in its fall"),
+    "varp": (0.8, 1.0, "PMOS varactor on M, gate on VC: inverted over the top of the falling swing"),
+    "varn": (0.8, 1.0, "NMOS varactor on Y, gate on VCN: inverted over the bottom of the rising swing"),
+}
+TAP = {
+    "n1": (0.15, 0.13, "smallest load on the line node"),
+    "p1": (0.3, 0.13, "twice the NMOS"),
+    "n2": (0.6, 0.13, "drives one latch clock and its wire"),
+    "p2": (1.2, 0.13, "twice the NMOS"),
+}
 
-* Tap: minimum inverter on the line, then the driver for a latch clock
-.subckt pundel_lines_tap Y T VDD VSS
-xn1 B Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; smallest load on the line node
-xp1 B Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; twice the NMOS
-xn2 T B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; drives one latch clock and its wire
-xp2 T B VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; twice the NMOS
-.ends pundel_lines_tap
-"""
+
+def device(name, drain, gate, source, bulk, model, size):
+    width, length, reason = size
+    return f"{name} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u ; {reason}"
+
+
+def subcircuits():
+    unit, tap = UNIT, TAP
+    return "\n".join([
+        "* One unit: two skewed inverters, a PMOS varactor on the falling node and an NMOS varactor on the rising one",
+        ".subckt pundel_lines_unit A Y VP VN VDD VSS",
+        device("xn1", "M", "A", "VSS", "VSS", "sg13_lv_nmos", unit["n1"]),
+        device("xp1", "M", "A", "VDD", "VDD", "sg13_lv_pmos", unit["p1"]),
+        device("xn2", "Y", "M", "VSS", "VSS", "sg13_lv_nmos", unit["n2"]),
+        device("xp2", "Y", "M", "VDD", "VDD", "sg13_lv_pmos", unit["p2"]),
+        device("xvp", "M", "VP", "M", "VDD", "sg13_lv_pmos", unit["varp"]),
+        device("xvn", "Y", "VN", "Y", "VSS", "sg13_lv_nmos", unit["varn"]),
+        ".ends pundel_lines_unit",
+        "",
+        "* Tap: minimum inverter on the line, then the driver for a latch clock",
+        ".subckt pundel_lines_tap Y T VDD VSS",
+        device("xn1", "B", "Y", "VSS", "VSS", "sg13_lv_nmos", tap["n1"]),
+        device("xp1", "B", "Y", "VDD", "VDD", "sg13_lv_pmos", tap["p1"]),
+        device("xn2", "T", "B", "VSS", "VSS", "sg13_lv_nmos", tap["n2"]),
+        device("xp2", "T", "B", "VDD", "VDD", "sg13_lv_pmos", tap["p2"]),
+        ".ends pundel_lines_tap",
+        "",
+    ])
+
+
+def plan(signal_units=SIGNAL_UNITS, shift=TAP_SHIFT, clear_before=CLEAR_BEFORE, done_after=DONE_AFTER):
+    """Columns of the array, left to right.
+
+    Each column is a dict with 'signal' and 'reference', each ('unit', k),
+    ('dummy', None) or None, and 'signal_tap' and 'reference_tap', each the
+    tap's output net or None. Column k holds unit k of both lines.
+    """
+    first_tap = signal_units - 15 + shift
+    reference_taps = {first_tap + k - 1: f"TAP{k}" for k in range(1, TAPS + 1)}
+    reference_taps[signal_units - clear_before] = "CLR"
+    done_unit = first_tap + TAPS - 1 + done_after
+    reference_taps[done_unit] = "DONE"
+    reference_units = done_unit + 2
+    reference_taps[reference_units - 1] = f"rd{reference_units - 1}"
+
+    signal_taps = {unit: f"sd{unit}" for unit in reference_taps if unit <= signal_units + 1}
+    signal_taps[signal_units] = "SEND"
+
+    columns = [{"signal": ("dummy", None), "reference": ("dummy", None), "signal_tap": None, "reference_tap": None}]
+    for unit in range(1, reference_units + 2):
+        if unit <= signal_units + 2:
+            signal = ("unit", unit)
+        elif unit == signal_units + 3:
+            signal = ("dummy", None)
+        else:
+            signal = None
+        reference = ("unit", unit) if unit <= reference_units else ("dummy", None)
+        columns.append({"signal": signal, "reference": reference,
+                        "signal_tap": signal_taps.get(unit) if signal and signal[0] == "unit" else None,
+                        "reference_tap": reference_taps.get(unit) if reference[0] == "unit" else None})
+    return columns
 
 
 def netlist(signal_units=SIGNAL_UNITS, shift=TAP_SHIFT, clear_before=CLEAR_BEFORE, done_after=DONE_AFTER):
-    first_tap = signal_units - 15 + shift
-    taps = {first_tap + k - 1: f"TAP{k}" for k in range(1, TAPS + 1)}
-    clear_unit = signal_units - clear_before
-    done_unit = first_tap + TAPS - 1 + done_after
-    taps[clear_unit] = "CLR"
-    taps[done_unit] = "DONE"
-    reference_units = done_unit + 2
-
-    ports = ["VDD", "VSS", "LAUNCH", "VC", "VCREF", "SEND", "CLR"] + [f"TAP{k}" for k in range(1, TAPS + 1)] + ["DONE"]
+    columns = plan(signal_units, shift, clear_before, done_after)
+    reference_units = max(c["reference"][1] for c in columns if c["reference"][0] == "unit")
+    ports = ["VDD", "VSS", "LAUNCH", "VC", "VCN", "VCREF", "VCNREF", "SEND", "CLR"] + [f"TAP{k}" for k in range(1, TAPS + 1)] + ["DONE"]
     lines = [
         "* Signal and reference delay lines of PUNDEL",
         "* Generated by scripts/gen_lines.py; edit the generator, not this file.",
         "",
-        UNIT,
+        subcircuits(),
         ".subckt pundel_lines " + " ".join(ports),
-        "",
-        f"* Signal line, {signal_units} units and two to load its end alike",
     ]
-    node = "LAUNCH"
-    for index in range(1, signal_units + 3):
-        lines.append(f"xs{index} {node} s{index} VC VDD VSS pundel_lines_unit")
-        node = f"s{index}"
-    lines.append("")
-    lines.append("* Signal-line tap loads, matching the reference line unit for unit")
-    for index in sorted(taps):
-        if index < signal_units:
-            lines.append(f"xsd{index} s{index} sd{index} VDD VSS pundel_lines_tap")
-    lines.append(f"xsend s{signal_units} SEND VDD VSS pundel_lines_tap")
-    lines.append(f"xsd{signal_units + 1} s{signal_units + 1} sd{signal_units + 1} VDD VSS pundel_lines_tap")
-    lines.append("")
-    lines.append(f"* Reference line, {reference_units} units")
-    node = "LAUNCH"
-    for index in range(1, reference_units + 1):
-        lines.append(f"xr{index} {node} r{index} VCREF VDD VSS pundel_lines_unit")
-        node = f"r{index}"
-    lines.append("")
-    lines.append("* Reference taps, clear and done")
-    for index, name in sorted(taps.items()):
-        lines.append(f"xt{index} r{index} {name} VDD VSS pundel_lines_tap")
-    lines.append(f"xtd{reference_units - 1} r{reference_units - 1} rd{reference_units - 1} VDD VSS pundel_lines_tap")
+    for row, bias, prefix in (("signal", "VC VCN", "s"), ("reference", "VCREF VCNREF", "r")):
+        count = max(c[row][1] for c in columns if c[row] and c[row][0] == "unit")
+        lines += ["", f"* {row.capitalize()} line, {count} units" + (f", the last two loading the signal end" if row == "signal" else "")]
+        for column, item in enumerate(columns):
+            if not item[row]:
+                continue
+            kind, unit = item[row]
+            if kind == "unit":
+                source = "LAUNCH" if unit == 1 else f"{prefix}{unit - 1}"
+                lines.append(f"x{prefix}{unit} {source} {prefix}{unit} {bias} VDD VSS pundel_lines_unit")
+        lines += ["", f"* {row.capitalize()} taps"]
+        for column, item in enumerate(columns):
+            if item[f"{row}_tap"]:
+                unit = item[row][1]
+                lines.append(f"xt{prefix}{unit} {prefix}{unit} {item[f'{row}_tap']} VDD VSS pundel_lines_tap")
+    lines += ["", "* Dummy units at the ends of both rows, inputs and varactors off"]
+    for column, item in enumerate(columns):
+        for row, prefix in (("signal", "s"), ("reference", "r")):
+            if item[row] and item[row][0] == "dummy":
+                lines.append(f"xd{prefix}{column} VSS d{prefix}{column} VDD VSS VDD VSS pundel_lines_unit")
     lines += [".ends pundel_lines", ""]
     return "\n".join(lines)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default=Path(__file__).resolve().parent.parent / "ip" / "pundel_lines.spice", type=Path)
     parser.add_argument("--signal-units", type=int, default=SIGNAL_UNITS)
     args = parser.parse_args()

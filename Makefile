@@ -8,6 +8,7 @@ CORNER ?= typ
 all: encoder
 
 include mk/encoder.mk
+include mk/layout.mk
 
 # The line array netlist is generated; this rewrites it from the generator.
 lines:
@@ -22,7 +23,7 @@ pytest: encoder
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; SIGNOFF FAIL or ERROR fails the target.
-signoff: encoder
+signoff: encoder layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \

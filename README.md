@@ -15,7 +15,7 @@ It does not compare voltages. A PMOS degenerated pair turns the input into VC, t
 
 ## Results
 
-All figures are from one whole `signoff run signoff/pundel.toml` of this circuit (every bench at typ, slow_cold and fast_hot, offset with 30 fixed-seed mismatch samples), simulated from the schematic with the estimated wire loads. Nothing is drawn or extracted yet. The worst corner is given.
+All figures are from one whole `signoff run signoff/pundel.toml` of this circuit (every bench at typ, slow_cold and fast_hot, offset with 30 fixed-seed mismatch samples), simulated from the schematic with the estimated wire loads. Only the line array is drawn so far, and it is signed off on its own (see Line array layout). The worst corner is given.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
@@ -53,9 +53,9 @@ Run the tests (pytest on the measurement code, the encoder and the line generato
 
     make test
 
-`make test` needs the project's sign-off tool, `signoff`, on the PATH, as well as ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog 13, Yosys and Python 3 with NumPy and pytest. `.ci/run` installs what is missing and runs `make test` from a clean build. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints.
+`make test` needs the project's sign-off tool, `signoff`, on the PATH, as well as ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog 13, Yosys, KLayout and Python 3 with NumPy and pytest. `.ci/run` installs what is missing and runs `make test` from a clean build. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints.
 
-Other targets: `make unitdelay` (the line unit's delay against VC at three corners), `make vddsweep` (gain error at 1.08, 1.2 and 1.32 V at typical), `make lines` (rewrites `ip/pundel_lines.spice` from `scripts/gen_lines.py`).
+Other targets: `make unitdelay` (the line unit's delay against VC at three corners), `make vddsweep` (gain error at 1.08, 1.2 and 1.32 V at typical), `make lines` (rewrites `ip/pundel_lines.spice` from `scripts/gen_lines.py`), `make layout` (the line array's GDS) and `make layout-png` (its picture in `doc/`).
 
 ## Design
 
@@ -134,6 +134,29 @@ Each 0.1 V of VC moves the unit by about 6 % of its delay up to 0.6 V, and the s
 
 The supply term stays within ±4.6 % of the gain at 1.2 V, inside the 8 % that the gain budget allows for it. On ±50 mV it is small because the front end's gain rises with the supply while the lines' sensitivity falls.
 
+### Line array layout
+
+The two lines are drawn as one array by `layout/pundel_lines.py`, a KLayout script that places the kit's own nmos, pmos, ntap1 and ptap1 PCells and wires them with straight stubs and buses. It reads the array plan and every device size from `scripts/gen_lines.py` each time it runs, so the drawing follows the generator. `make layout` writes `build/layout/pundel_lines.gds`, and `make layout-png` redraws the picture below.
+
+![Both rows of the line array around TAP1](doc/pundel_lines_layout.png)
+
+Column k holds signal unit k in the lower row and reference unit k in the upper row, in the same orientation. Each unit is laid out like a standard cell: n1 and p1 share a gate, the NMOS varactor sits below the PMOS varactor, then n2 and p2, and Y runs on to the next column's input on Metal1 in the channel between the NMOS and PMOS devices. The signal row's VDD rail and the reference row's VSS rail, each over a full-length well or substrate tie, lie between the two rows as a shield. VC and VCN run on Metal3 over the signal row, VCREF and VCNREF over the reference row, all four entering from the left with the same width. LAUNCH comes in on a Metal2 trunk left of the columns, with one Metal3 branch into unit 1 of each row. The dummies in column 0 and at the end of each row have their input and VN on VSS and their VP on VDD.
+
+The taps hang on the outer side of each row, with their PMOS outwards. The signal taps share the signal row's VSS rail, and the reference taps have a VSS rail of their own. Each tap output leaves on Metal2 to the outer edge, where TAP1 to TAP31, CLR and DONE are labelled at the top and SEND at the bottom. Metal2 straps at both ends join the seven supply rails.
+
+`signoff run signoff/pundel_lines.toml` checks the array alone, with its own bench (`bench/tapspacing.sp`). The bench launches one edge into both rows, biased alike at VC = VCREF = 0.35 V and VCN = VCNREF = 0.55 V, with 8 fF on every tap output, and measures the spacing of TAP1 to TAP31 on the extracted array.
+
+| Figure | Value |
+|---|---|
+| Size | 425.8 um × 25.6 um (10,918 um²), 93 columns at a pitch of 4.50 um |
+| DRC, the kit's KLayout deck | 0 errors |
+| LVS, Magic and netgen | 1,166 devices and 41 ports match, varactors included |
+| Wiring capacitance extracted by Magic | 818 fF |
+| Mean tap spacing, typ, slow_cold, fast_hot | 157 ps, 237 ps, 121 ps |
+| Tap spacing spread (largest less smallest, of the mean), typ, slow_cold, fast_hot | 0.35 %, 0.18 %, 0.38 % (limit 5 %) |
+
+A planted fault swaps the labels of TAP7 and TAP8, which LVS must catch.
+
 ## Deviations from the plan
 
 These are the places where the design differs from the plan in `architecture.md`, and why.
@@ -177,6 +200,7 @@ The whole `signoff run` took 77 minutes on eight cores, over the 30 minutes that
 |---|---|
 | `ip/` | One hand-written SPICE subcircuit per block; `pundel_lines.spice` is generated by `scripts/gen_lines.py`; `pundel.spice` is the top level, included by the benches |
 | `rtl/` | `pundel_encoder.sv` |
+| `layout/` | The KLayout script that draws the line array |
 | `bench/` | ngspice decks, one per bench; `bench/lib/` holds the shared test environment, the sense-resistor model and the encoder views |
 | `pundel/` | Measurement code that turns the benches' waveforms into figures |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |

@@ -4,11 +4,11 @@
 
 * Bias, front end and clocks
 xbias VDD VSS PB NB pundel_bias
-xfront VDD VSS INP INN RNG PB NB VC VCREF pundel_frontend
+xfront VDD VSS INP INN RNG PB NB VC VCN VCREF VCNREF pundel_frontend
 xclock VDD VSS CLK DONE LAUNCH CAPCLK DCLK pundel_clock
 
 * Delay lines and SIG
-xlines VDD VSS LAUNCH VC VCREF SEND CLR TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 DONE pundel_lines
+xlines VDD VSS LAUNCH VC VCN VCREF VCNREF SEND CLR TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 DONE pundel_lines
 xsig VDD VSS SEND CLR SIG pundel_sighold
 
 * Comparators
@@ -55,6 +55,8 @@ xwlaunch LAUNCH VSS cparasitic c=20f
 xwsig SIG VSS cparasitic c=60f
 xwvc VC VSS cparasitic c=50f
 xwvcref VCREF VSS cparasitic c=50f
+xwvcn VCN VSS cparasitic c=50f
+xwvcnref VCNREF VSS cparasitic c=50f
 xwtap1 TAP1 VSS cparasitic c=5f
 xwtap2 TAP2 VSS cparasitic c=5f
 xwtap3 TAP3 VSS cparasitic c=5f

@@ -45,7 +45,7 @@ xtgn MA RNGI MB VSS sg13_lv_nmos w=1600u l=0.13u ng=160 ; same gate area as xtgp
 xfd FOLD FOLD VSS VSS sg13_lv_nmos w=80u l=2u ng=8 ; W/L=40 puts FOLD near 0.3 V
 xst FOLD STEAL VSS VSS sg13_lv_nmos w=400u l=2u ng=40 ; 200 uA at typ, 800 um2 for 0.15 mV sigma
 xfm MIRROR FOLD VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; half of the fold current into the PMOS mirror
-xmd MIRROR MIRROR VDD VDD sg13_lv_pmos w=50u l=1u ng=10 ; keeps the MIRROR pole near 1 ns
+xmd MIRROR MIRROR VDD VDD sg13_lv_pmos w=48u l=1u ng=12 ; keeps the MIRROR pole near 1 ns
 
 * VCN, gates of the NMOS varactors
 * VCN sits on an NMOS diode of the varactor's length, so its window
@@ -53,8 +53,8 @@ xmd MIRROR MIRROR VDD VDD sg13_lv_pmos w=50u l=1u ng=10 ; keeps the MIRROR pole 
 * out of VCN and twice its zero-input value, copied from the replica, is
 * put back, so the diode current rises with the input and sits at a fold
 * current, not a bias current, at zero input.
-xfn VCN FOLD VSS VSS sg13_lv_nmos w=56u l=2u ng=8 ; 0.7 of the fold current out of VCN, sets the VCN swing with xrn
-xbn VCN RMIRROR VDD VDD sg13_lv_pmos w=140u l=1u ng=14 ; twice the zero-input xfn current back in, from the replica
+xfn VCN FOLD VSS VSS sg13_lv_nmos w=62u l=2u ng=8 ; 0.78 of the fold current out of VCN, sets the VCN swing with xrn
+xbn VCN RMIRROR VDD VDD sg13_lv_pmos w=128u l=1u ng=16 ; 1.7 times the zero-input xfn current back in, from the replica
 xrn VCN LN VSS rppd w=2u l=54u ; 7 kohm, with the varactor gates sets tau near 4 ns
 xcn LN VSS VCN VDD sg13_lv_pmos w=1u l=1u ng=2 ; conducts more as VCN rises, which bends VCN against the line
 xdn LN LN VSS VSS sg13_lv_nmos w=80u l=1u ng=8 ; the varactor's length, so LN follows its threshold
@@ -66,45 +66,48 @@ xdn LN LN VSS VSS sg13_lv_nmos w=80u l=1u ng=8 ; the varactor's length, so LN fo
 * at zero input. At slow_cold VC reaches 0.16 V at +FS, which is all the
 * headroom xsa has.
 xdp LP LP VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30 ; the varactor's length, so LP follows its threshold
-xls LP RFOLD VSS VSS sg13_lv_nmos w=80u l=2u ng=8 ; standing current, so the diode stays on at -FS
+xls LP RFOLD VSS VSS sg13_lv_nmos w=50u l=2u ng=10 ; standing current, so the diode stays on at -FS
 xrp LP VC VSS rppd w=2u l=54u ; 7 kohm, as xrn
 xcp LP VDD VC VSS sg13_lv_nmos w=0.6u l=1u ng=2 ; conducts more as VC falls, which bends VC against the line
-xmo VC MIRROR VDD VDD sg13_lv_pmos w=96u l=1u ng=12 ; 0.96 of the fold current into VC, sets the VC swing with xrp
-xsa VC RFOLD VSS VSS sg13_lv_nmos w=76u l=2u ng=8 ; its zero-input value out again, from the replica
+xmo VC MIRROR VDD VDD sg13_lv_pmos w=102u l=1u ng=12 ; 1.06 times the fold current into VC, sets the VC swing with xrp
+xsa VC RFOLD VSS VSS sg13_lv_nmos w=120u l=2u ng=12 ; its zero-input value and 60 % more out again, from the replica
 
 * Replica at zero input
-* A half-scale copy of everything from the tails to the outputs, so that
-* the systematic offset of the asymmetric drains and mirrors shifts the
-* reference biases as it shifts VC and VCN. Resistors are two units in
-* series, and a gain trim must change them along with R50 and R200.
-xtpr RSP PT VDD VDD sg13_lv_pmos w=176u l=2u ng=22 ; half of xtp
-xtnr RSN PT VDD VDD sg13_lv_pmos w=176u l=2u ng=22 ; half of xtn
-xmpr RFOLD VSS RSP VDD sg13_lv_pmos w=200u l=0.5u ng=20 ; half of xmp
-xmnr VSS VSS RSN VDD sg13_lv_pmos w=200u l=0.5u ng=20 ; half of xmn
-xrr200a RSP RX VSS rppd w=2u l=16.6u ; twice R200
-xrr200b RX RSN VSS rppd w=2u l=16.6u ; twice R200
-xrr50a RSP RMA1 VSS rppd w=4u l=1.94u ; twice R50
-xrr50c RMA1 RMA VSS rppd w=4u l=1.94u ; twice R50
-xrr50b RMB RMB1 VSS rppd w=4u l=1.94u ; twice R50
-xrr50d RMB1 RSN VSS rppd w=4u l=1.94u ; twice R50
-xrtgp RMA RNGB RMB RMA sg13_lv_pmos w=800u l=0.13u ng=80 ; half of xtgp
-xrtgn RMA RNGI RMB VSS sg13_lv_nmos w=800u l=0.13u ng=80 ; half of xtgn
-xfdr RFOLD RFOLD VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; half of xfd
-xstr RFOLD STEAL VSS VSS sg13_lv_nmos w=200u l=2u ng=20 ; half of xst
-xfmr RMIRROR RFOLD VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of xfm
-xmdr RMIRROR RMIRROR VDD VDD sg13_lv_pmos w=25u l=1u ng=5 ; half of xmd
-xfnr VCNREF RFOLD VSS VSS sg13_lv_nmos w=28u l=2u ng=4 ; half of xfn
-xbnr VCNREF RMIRROR VDD VDD sg13_lv_pmos w=70u l=1u ng=7 ; half of xbn
+* A quarter-scale copy of the pair and the fold, and a half-scale copy of
+* both output stages, so that the systematic offset of the asymmetric
+* drains and mirrors shifts the reference biases as it shifts VC and VCN.
+* The output stages stay at half scale so that the longer reference line
+* does not see a much weaker bias. RFOLD and RMIRROR also set the signal
+* path's zero-input currents. A gain trim must change the replica's
+* degeneration along with R50 and R200.
+xtpr RSP PT VDD VDD sg13_lv_pmos w=88u l=2u ng=11 ; quarter of xtp
+xtnr RSN PT VDD VDD sg13_lv_pmos w=88u l=2u ng=11 ; quarter of xtn
+xmpr RFOLD VSS RSP VDD sg13_lv_pmos w=100u l=0.5u ng=10 ; quarter of xmp
+xmnr VSS VSS RSN VDD sg13_lv_pmos w=100u l=0.5u ng=10 ; quarter of xmn
+xrr200a RSP RX VSS rppd w=1u l=16.6u ; twice R200
+xrr200b RX RSN VSS rppd w=1u l=16.6u ; twice R200
+xrr50a RSP RMA1 VSS rppd w=2u l=1.94u ; R50
+xrr50c RMA1 RMA VSS rppd w=2u l=1.94u ; R50
+xrr50b RMB RMB1 VSS rppd w=2u l=1.94u ; R50
+xrr50d RMB1 RSN VSS rppd w=2u l=1.94u ; R50
+xrtgp RMA RNGB RMB RMA sg13_lv_pmos w=400u l=0.13u ng=40 ; quarter of xtgp
+xrtgn RMA RNGI RMB VSS sg13_lv_nmos w=400u l=0.13u ng=40 ; quarter of xtgn
+xfdr RFOLD RFOLD VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; quarter of xfd
+xstr RFOLD STEAL VSS VSS sg13_lv_nmos w=100u l=2u ng=10 ; quarter of xst
+xfmr RMIRROR RFOLD VSS VSS sg13_lv_nmos w=10u l=2u ng=1 ; quarter of xfm
+xmdr RMIRROR RMIRROR VDD VDD sg13_lv_pmos w=12u l=1u ng=3 ; quarter of xmd
+xfnr VCNREF RFOLD VSS VSS sg13_lv_nmos w=31u l=2u ng=4 ; half of xfn
+xbnr VCNREF RMIRROR VDD VDD sg13_lv_pmos w=64u l=1u ng=8 ; half of xbn
 xrnra VCNREF RLN VSS rppd w=2u l=54u ; twice xrn
 xrnrb RLN RLNB VSS rppd w=2u l=54u ; twice xrn
 xcnr RLNB VSS VCNREF VDD sg13_lv_pmos w=0.5u l=1u ng=1 ; half of xcn
 xdnr RLNB RLNB VSS VSS sg13_lv_nmos w=40u l=1u ng=4 ; half of xdn
 xdpr RLP RLP VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15 ; half of xdp
-xlsr RLP RFOLD VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; half of xls
+xlsr RLP RFOLD VSS VSS sg13_lv_nmos w=25u l=2u ng=5 ; half of xls, fingers of 5 um
 xrpra RLP RLPB VSS rppd w=2u l=54u ; twice xrp
 xrprb RLPB VCREF VSS rppd w=2u l=54u ; twice xrp
 xcpr RLP VDD VCREF VSS sg13_lv_nmos w=0.3u l=1u ng=1 ; half of xcp
-xmor VCREF RMIRROR VDD VDD sg13_lv_pmos w=48u l=1u ng=6 ; half of xmo
-xsar VCREF RFOLD VSS VSS sg13_lv_nmos w=38u l=2u ng=4 ; half of xsa
+xmor VCREF RMIRROR VDD VDD sg13_lv_pmos w=51u l=1u ng=6 ; half of xmo at zero input
+xsar VCREF RFOLD VSS VSS sg13_lv_nmos w=60u l=2u ng=6 ; half of xsa
 
 .ends pundel_frontend

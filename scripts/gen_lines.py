@@ -8,20 +8,20 @@ rows) and the device sizes live here, and the layout script reads both.
 import argparse
 from pathlib import Path
 
-SIGNAL_UNITS = 64           # N_S
+SIGNAL_UNITS = 74           # N_S
 TAP_SHIFT = 2               # taps sit two units late to cancel the SIG path's extra gates
-CLEAR_BEFORE = 32           # CLR comes this many units before the signal end
+CLEAR_BEFORE = 30           # CLR comes this many units before the signal end
 DONE_AFTER = 8              # DONE comes this many units after tap 31
 TAPS = 31
 
 # Device sizes in um (width, length), with the reason for each
 UNIT = {
-    "n1": (0.4, 0.13, "pulls M down on the launched edge, so it is the stronger half"),
-    "p1": (0.6, 0.13, "only resets M, sized so the reset edge keeps pace with the launched one"),
-    "n2": (0.3, 0.13, "only resets Y"),
-    "p2": (0.8, 0.13, "pulls Y up on the launched edge; the high threshold also reads M early in its fall"),
-    "varp": (0.8, 1.0, "PMOS varactor on M, gate on VC: inverted over the top of the falling swing"),
-    "varn": (0.8, 1.0, "NMOS varactor on Y, gate on VCN: inverted over the bottom of the rising swing"),
+    "n1": (0.4, 0.13, "pulls M down on the launched edge"),
+    "p1": (0.7, 0.13, "resets M; sized so that the reset edge keeps pace with the launched one"),
+    "n2": (0.35, 0.13, "resets Y"),
+    "p2": (0.8, 0.13, "pulls Y up on the launched edge; its high threshold reads M early in its fall"),
+    "varp": (1.6, 0.5, "PMOS varactor on M, gate on VC; L=0.5u keeps its threshold low and its channel quick"),
+    "varn": (0.8, 1.0, "NMOS varactor on Y, gate on VCN; L=1u for less junction per gate area"),
 }
 TAP = {
     "n1": (0.15, 0.13, "smallest load on the line node"),

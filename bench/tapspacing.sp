@@ -57,7 +57,7 @@ cd done 0 8f
 * The run stops off the 20 ps grid that ngspice's steps settle on, because a stop
 * time on that grid leaves a last step of a few ulp, which fails as too small.
 .control
-tran 5p 24.01n 0 20p
+tran 5p 36.01n 0 20p
 let arrival = vector(31)
 let k = 1
 while k <= 31

@@ -54,7 +54,7 @@ xmd MIRROR MIRROR VDD VDD sg13_lv_pmos w=48u l=1u ng=12 ; keeps the MIRROR pole 
 * put back, so the diode current rises with the input and sits at a fold
 * current, not a bias current, at zero input.
 xfn VCN FOLD VSS VSS sg13_lv_nmos w=62u l=2u ng=8 ; 0.78 of the fold current out of VCN, sets the VCN swing with xrn
-xbn VCN RMIRROR VDD VDD sg13_lv_pmos w=128u l=1u ng=16 ; 1.7 times the zero-input xfn current back in, from the replica
+xbn VCN RMIRROR VDD VDD sg13_lv_pmos w=120u l=1u ng=12 ; 1.6 times the zero-input xfn current back in, from the replica
 xrn VCN LN VSS rppd w=2u l=54u ; 7 kohm, with the varactor gates sets tau near 4 ns
 xcn LN VSS VCN VDD sg13_lv_pmos w=1u l=1u ng=2 ; conducts more as VCN rises, which bends VCN against the line
 xdn LN LN VSS VSS sg13_lv_nmos w=80u l=1u ng=8 ; the varactor's length, so LN follows its threshold
@@ -97,7 +97,7 @@ xstr RFOLD STEAL VSS VSS sg13_lv_nmos w=100u l=2u ng=10 ; quarter of xst
 xfmr RMIRROR RFOLD VSS VSS sg13_lv_nmos w=10u l=2u ng=1 ; quarter of xfm
 xmdr RMIRROR RMIRROR VDD VDD sg13_lv_pmos w=12u l=1u ng=3 ; quarter of xmd
 xfnr VCNREF RFOLD VSS VSS sg13_lv_nmos w=31u l=2u ng=4 ; half of xfn
-xbnr VCNREF RMIRROR VDD VDD sg13_lv_pmos w=64u l=1u ng=8 ; half of xbn
+xbnr VCNREF RMIRROR VDD VDD sg13_lv_pmos w=60u l=1u ng=6 ; half of xbn
 xrnra VCNREF RLN VSS rppd w=2u l=54u ; twice xrn
 xrnrb RLN RLNB VSS rppd w=2u l=54u ; twice xrn
 xcnr RLNB VSS VCNREF VDD sg13_lv_pmos w=0.5u l=1u ng=1 ; half of xcn

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= typ
 
-.PHONY: all lines main test pytest signoff unitdelay vddsweep clean clean-build
+.PHONY: all lines main test pytest signoff unitdelay vddsweep duty stepcheck clean clean-build
 all: encoder
 
 include mk/encoder.mk
@@ -16,7 +16,7 @@ lines:
 # Main job: the whole converter at one corner, printing its output codes
 main: encoder
 	$(SIGNOFF) sim signoff/pundel.toml func --corner $(CORNER) --out build/main
-	@grep -h "^conversion\|^code_errors\|^capture_margin\|^ring_mv" build/main/spec/func/*/post.log
+	@grep -h "^conversion\|^code_errors\|^capture_margin\|^ring_\|^d_setup\|^d_hold\|^rng_recovery" build/main/spec/func/*/post.log
 
 pytest: encoder
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +41,18 @@ unitdelay:
 # Gain error against supply at typical, both ranges
 vddsweep: encoder
 	$(SIGNOFF) sim signoff/pundel.toml dnl50 dnl200 --corner typ --at vdd=1.08,1.2,1.32 --out build/vddsweep
+
+# func at 45 % and 55 % clock duty at the three corners (no row uses them)
+duty: encoder
+	$(SIGNOFF) sim signoff/pundel.toml func45 func55 --corner typ,slow_cold,fast_hot -j 3 --out build/duty
+
+# One deck at its own largest step against a 5 ps reference at typical:
+#   make stepcheck BENCH=dnl50 STEP=20p
+STEP_RUNS = build/steps/$(BENCH)
+stepcheck: encoder
+	test -n "$(BENCH)" -a -n "$(STEP)" || { echo "set BENCH and STEP" >&2; exit 1; }
+	$(SIGNOFF) sim signoff/pundel.toml $(BENCH) --corner typ --at tmax=5p,$(STEP) -j 2 --out $(STEP_RUNS)
+	$(PYTHON) -m pundel.stepcheck $(BENCH) $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_5p $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_$(STEP)
 
 clean:
 	rm -rf build

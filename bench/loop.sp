@@ -1,22 +1,7 @@
 * pundel_bias loop gain by Tian's method, loop broken at the gate of MN1
 .include bench/lib/supply.spice
 .include ip/pundel_bias.spice
-
-* Front-end mirror loads
-.subckt bias_loads VDD VSS PB NB
-xtail1 tail1 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=4
-xtail2 tail2 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=4
-xtail3 tail3 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=4
-rtail1 tail1 VSS 1k
-rtail2 tail2 VSS 1k
-rtail3 tail3 VSS 1k
-xsink1 sink1 NB VSS VSS sg13_lv_nmos w=30u l=2u ng=4
-xsink2 sink2 NB VSS VSS sg13_lv_nmos w=30u l=2u ng=4
-rsink1 VDD sink1 1k
-rsink2 VDD sink2 1k
-xcpb PB VSS cparasitic c=20f
-xcnb NB VSS cparasitic c=20f
-.ends bias_loads
+.include bench/lib/bias_loads.spice
 
 vsrc src 0 {vdd}
 xsup src vdd 0 bench_supply

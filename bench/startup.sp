@@ -1,14 +1,7 @@
 * pundel_bias start-up after 10 us and 1 ms supply ramps
 .include bench/lib/supply.spice
 .include ip/pundel_bias.spice
-.include ip/pundel_frontend.spice
-
-* Loads: the front end, with its inputs at ground on the +-50 mV range
-.subckt bias_loads VDD VSS PB NB
-xfront VDD VSS VSS VSS VDD PB NB VC VCREF pundel_frontend
-xcpb PB VSS cparasitic c=20f
-xcnb NB VSS cparasitic c=20f
-.ends bias_loads
+.include bench/lib/bias_loads.spice
 
 * Core current, read through a unit PB mirror with its drain at VSS
 .subckt bias_probe VDD PB OUT

@@ -47,17 +47,47 @@ def settled(time, command, rng, moment, lsb, vdd):
 
 
 def output_codes(waves, vdd, count):
-    """D after each DCLK edge, read half a period later: D after edge m holds conversion m-1."""
+    """D as a receiver reads it on each rising DCLK edge.
+
+    The encoder loads D on the rising capture clock edge of conversion m with
+    the code of conversion m-1, so the DCLK edge that follows capture edge m
+    reads conversion m-1.
+    """
     time = signal(waves, "time")
-    edges = crossings(time, signal(waves, "dclk"), vdd / 2)
+    captures = crossings(time, signal(waves, "capclk"), vdd / 2)
     codes = {}
-    for m in range(1, len(edges)):
-        moment = edges[m] + (edges[m] - edges[m - 1]) / 2
-        if moment > time[-1]:
-            break
-        bits = [at(time, signal(waves, f"d{b}"), moment)[0] > vdd / 2 for b in range(5)]
+    for edge in crossings(time, signal(waves, "dclk"), vdd / 2):
+        m = int(np.searchsorted(captures, edge)) - 1
+        if m < 1:
+            continue
+        bits = [at(time, signal(waves, f"d{b}"), edge)[0] > vdd / 2 for b in range(5)]
         codes[m - 1] = sum(int(bit) << b for b, bit in enumerate(bits))
     return {n: value for n, value in codes.items() if n < count}
+
+
+def output_timing(waves, vdd, conversions, first_valid):
+    """Least setup and hold of D against the rising DCLK edges that read valid conversions.
+
+    Setup runs from the last change of any D bit before the edge, hold from
+    the edge to the next change.
+    """
+    time = signal(waves, "time")
+    changes = np.sort(np.concatenate([crossings(time, signal(waves, f"d{b}"), vdd / 2, rising=rising)
+                                      for b in range(5) for rising in (True, False)]))
+    captures = np.array([item.capture for item in conversions])
+    setups, holds = [], []
+    for edge in crossings(time, signal(waves, "dclk"), vdd / 2):
+        m = int(np.searchsorted(captures, edge)) - 1
+        if m - 1 < first_valid:
+            continue
+        before, after = changes[changes < edge], changes[changes > edge]
+        if len(before):
+            setups.append(edge - before[-1])
+        if len(after):
+            holds.append(after[0] - edge)
+    if not setups or not holds:
+        raise WaveError("D never changed around a DCLK edge, so its setup and hold are unknown")
+    return min(setups), min(holds)
 
 
 def check(conversions, waves, vdd, vref, first_valid):

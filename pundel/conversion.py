@@ -15,7 +15,7 @@ class Conversion:
     launch: float
     taps: np.ndarray            # arrival time at each latch clock, tap 1 first
     sig: float                  # SIG's rising crossing of VREF nearest tap 16, or nan
-    bits: np.ndarray            # latch outputs at the capture clock
+    bits: np.ndarray            # latch outputs at the capture clock, or None when not read
     capture: float              # capture clock edge of this conversion
 
     @property
@@ -40,8 +40,13 @@ def nth_edges(time, value, level, count, name):
     return edges[:count]
 
 
-def conversions(waves, vdd, vref):
-    """Every conversion whose tap edges and capture clock edge are all in the run."""
+def conversions(waves, vdd, vref, latches=True):
+    """Every conversion whose tap edges and capture clock edge are all in the run.
+
+    Conversions overlap in time: the n-th rising edge of LAUNCH, of each tap
+    and of the capture clock belong to conversion n, counted from the start
+    of the run, when the lines are idle.
+    """
     time = signal(waves, "time")
     half = vdd / 2
     launches = crossings(time, signal(waves, "launch"), half)
@@ -62,7 +67,9 @@ def conversions(waves, vdd, vref):
         middle = taps[index, TAPS // 2]
         near = sig_edges[np.abs(sig_edges - middle) < 5e-9]
         sig = near[np.argmin(np.abs(near - middle))] if len(near) else np.nan
-        bits = np.array([at(time, signal(waves, f"t{k}"), captures[index])[0] > half for k in range(1, TAPS + 1)], dtype=int)
+        bits = None
+        if latches:
+            bits = np.array([at(time, signal(waves, f"t{k}"), captures[index])[0] > half for k in range(1, TAPS + 1)], dtype=int)
         found.append(Conversion(index, launches[index], taps[index], sig, bits, captures[index]))
     return found
 

@@ -11,56 +11,81 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, conversion, transfer
+from . import codes, conversion, levels, recovery, transfer
 from .waves import WaveError, at, crossings, read, signal
 
 VREF = 0.6
+LSB = {"dnl50": 3.125e-3, "dnl200": 12.5e-3, "settle50": 3.125e-3, "settle200": 12.5e-3,
+       "offset": 3.125e-3, "ramp50": 3.125e-3}
+SETTLE = 20e-9
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def supply(folder):
-    """The run's supply voltage, from the corner's setting or the waveforms."""
+def supply():
+    """The run's supply voltage, from the corner's setting."""
     if "SIGNOFF_VDD" in os.environ:
         return float(os.environ["SIGNOFF_VDD"])
     raise WaveError("SIGNOFF_VDD is not set, so the logic threshold is unknown")
 
 
-def level_files(folder):
-    files = sorted(Path(folder).glob("level*.txt"), key=lambda path: int(path.stem[5:]))
-    if not files:
-        raise WaveError(f"{folder} holds no level*.txt waveforms")
-    return files
+def run(folder, latches=True):
+    """Waveforms of a run, its conversions and its held input levels."""
+    waves = read(Path(folder) / "waves.txt")
+    converted = conversion.conversions(waves, supply(), VREF, latches)
+    held = levels.held(waves["time"], signal(waves, "vcmd"))
+    if not held:
+        raise WaveError("the input is never held")
+    return waves, converted, held
+
+
+def fractional_code(item):
+    """Signal arrival against tap 16, in units of the tap spacing."""
+    if not np.isfinite(item.sig):
+        raise WaveError(f"SIG did not rise near tap 16 in conversion {item.index}")
+    return (item.sig - item.taps[conversion.TAPS // 2]) / item.unit
+
+
+def window(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise WaveError(f"no sample between {start:.4g} s and {stop:.4g} s")
+    return inside
+
+
+def staircase(waves, converted, held, lsb):
+    """Reading conversions of a staircase, the latch sampling offset and the static transfer."""
+    readers = levels.readings(converted, held)
+    offset = conversion.sampling_offset(conversion.offset_pairs(readers))
+    delays = [item.sig - item.taps - offset for item in readers]
+    if not np.all(np.isfinite(delays)):
+        raise WaveError("SIG did not rise near tap 16 at some level")
+    return readers, offset, transfer.linearity(transfer.transitions([level.value for level in held], delays), lsb)
 
 
 def dnl(folder, lsb):
-    vdd = supply(folder)
-    rows, pairs, found = [], [], []
-    for path in level_files(folder):
-        waves = read(path)
-        first = conversion.conversions(waves, vdd, VREF)[0]
-        vin = float(at(waves["time"], signal(waves, "vcmd"), first.launch)[0])
-        found.append((vin, first, waves))
-        pairs += conversion.offset_pairs([first])
-    offset = conversion.sampling_offset(pairs)
-    levels = [vin for vin, _, _ in found]
-    delays = [item.sig - item.taps - offset for _, item, _ in found]
-    if not np.all(np.isfinite(delays)):
-        raise WaveError("SIG did not rise near tap 16 at some level")
-    result = transfer.linearity(transfer.transitions(levels, delays), lsb)
+    waves, converted, held = run(folder)
+    time = waves["time"]
+    readers, offset, result = staircase(waves, converted, held, lsb)
+
+    # Latches against arrival times, headroom and VREF, on the reading conversions
     mismatches = 0
     headroom = {"vsd_inp_min_v": [], "vsd_inn_min_v": [], "vsd_tail_min_v": []}
-    for vin, item, waves in found:
-        if abs(vin) >= 16 * lsb:
-            supply_node, source_p, drain_p, source_n = (signal(waves, name)[-1] for name in ("vdd", "sp", "fold", "sn"))
-            headroom["vsd_inp_min_v"].append(source_p - drain_p)
-            headroom["vsd_inn_min_v"].append(source_n)
-            headroom["vsd_tail_min_v"].append(supply_node - max(source_p, source_n))
+    vref = []
+    for level, item in zip(held, readers):
         bits, ties = conversion.predicted_bits(waves, item, VREF, offset)
         mismatches += int(np.sum((bits != item.bits) & ~ties))
-        print(f"level {vin * 1e3:+8.3f} mV: latch code {conversion.code(item.bits):2d}, arrival code {conversion.code(bits):2d}")
+        vref.append(at(time, signal(waves, "vref"), item.taps))
+        if abs(level.value) >= 16 * lsb:
+            inside = window(time, item.launch, item.sig)
+            supply_node, source_p, drain_p, source_n = (signal(waves, name)[inside] for name in ("vdd", "sp", "fold", "sn"))
+            headroom["vsd_inp_min_v"].append(np.min(source_p - drain_p))
+            headroom["vsd_inn_min_v"].append(np.min(source_n))
+            headroom["vsd_tail_min_v"].append(np.min(supply_node - np.maximum(source_p, source_n)))
+        print(f"level {level.value * 1e3:+8.3f} mV: read by conversion {item.index:2d} launched at {item.launch * 1e9:7.2f} ns, "
+              f"latch code {conversion.code(item.bits):2d}, arrival code {conversion.code(bits):2d}")
     for k, value in enumerate(result.transitions, start=1):
         print(f"transition {k:2d} at {value * 1e3:+8.3f} mV")
     figure("dnl_min_lsb", result.dnl_min)
@@ -74,13 +99,14 @@ def dnl(folder, lsb):
         if not values:
             raise WaveError("no level at or beyond full scale, so the pair's headroom is unknown")
         figure(name, min(values))
+    figure("vref_min_v", np.min(vref))
+    figure("vref_max_v", np.max(vref))
 
 
 def func(folder):
-    vdd = supply(folder)
-    waves = read(Path(folder) / "waves.txt")
+    vdd = supply()
+    waves, converted, held = run(folder)
     time = waves["time"]
-    converted = conversion.conversions(waves, vdd, VREF)
     release = crossings(time, signal(waves, "rst_n"), vdd / 2)
     if len(release) != 1:
         raise WaveError("RST_N must rise exactly once")
@@ -95,40 +121,37 @@ def func(folder):
         print(f"conversion {item.index:2d}: vin {item.vin * 1e3:+8.2f} mV, lsb {item.lsb * 1e3:.3f} mV, D {item.output:2d}, "
               f"arrival {item.low}-{item.high}, ideal {item.ideal:2d}, {state}: {verdict}")
         errors += bool(item.errors)
+    setup, hold = codes.output_timing(waves, vdd, converted, first_valid)
+
+    # Ringing bursts and range changes on a held input
+    ringing = signal(waves, "inn") + signal(waves, "vcmd")
+    bursts = recovery.bursts(time, ringing)
+    if not bursts:
+        raise WaveError("no ringing burst at INN")
+    edges = np.sort(np.concatenate([crossings(time, signal(waves, "rng"), vdd / 2, rising=rising) for rising in (True, False)]))
+    if not len(edges):
+        raise WaveError("RNG never changes")
+    events = np.sort(np.concatenate((bursts, edges)))
+    ring = [recovery.ring_error(converted, held, burst, events) for burst in bursts]
+    for burst, worst in zip(bursts, ring):
+        print(f"burst at {burst * 1e9:7.2f} ns: worst {worst:.3f} LSB from the settled code")
+    recoveries = [recovery.range_recovery(converted, held, edge, events) for edge in edges]
+    for edge, delay in zip(edges, recoveries):
+        print(f"RNG edge at {edge * 1e9:7.2f} ns: every code valid from {delay * 1e9:.2f} ns on")
+
     figure("code_errors", errors)
     figure("conversions_checked", len(checks))
     figure("capture_margin_ps", codes.capture_margin(converted, waves, vdd) * 1e12)
     figure("latch_sampling_ps", offset * 1e12)
-    figure("ring_mv", ring_amplitude(waves) * 1e3)
+    figure("ring_mv", float(np.max(np.abs(ringing))) * 1e3)
+    figure("ring_error_lsb", max(ring))
+    figure("d_setup_ps", setup * 1e12)
+    figure("d_hold_ps", hold * 1e12)
+    figure("rng_recovery_ns", max(recoveries) * 1e9)
 
 
-def ring_amplitude(waves):
-    """Largest ringing at INN: V(INN) + V(VCMD) is zero at DC, since INP sits at ground."""
-    return float(np.max(np.abs(signal(waves, "inn") + signal(waves, "vcmd"))))
-
-
-def fractional_code(item):
-    """Signal arrival against tap 16, in units of the tap spacing."""
-    if not np.isfinite(item.sig):
-        raise WaveError(f"SIG did not rise near tap 16 in conversion {item.index}")
-    return (item.sig - item.taps[conversion.TAPS // 2]) / item.unit
-
-
-def step_time(waves):
-    time, command = waves["time"], signal(waves, "vcmd")
-    start, end = command[0], command[-1]
-    if abs(end - start) < 1e-6:
-        raise WaveError("the input does not step")
-    sign = 1 if end > start else -1
-    moments = crossings(time, sign * command, sign * (start + end) / 2)
-    if len(moments) != 1:
-        raise WaveError("the input must step exactly once")
-    return moments[0]
-
-
-def time_constant(time, value, moment):
+def time_constant(time, value, moment, before, after):
     """Time from 63.2% to 86.5% of a step after the given moment: one time constant of a single pole, whatever the delay."""
-    before, after = at(time, value, moment - 1e-9)[0], value[-1]
     sign = 1 if after > before else -1
     marks = []
     for share in (1 - np.exp(-1), 1 - np.exp(-2)):
@@ -141,43 +164,70 @@ def time_constant(time, value, moment):
 
 
 def settle(folder):
-    vdd = supply(folder)
-    runs = {}
-    for name in ("stepup", "stepdown"):
-        waves = read(Path(folder) / f"{name}.txt")
-        converted = conversion.conversions(waves, vdd, VREF)
-        moment = step_time(waves)
-        if converted[0].sig >= moment:
-            raise WaveError(f"{name}: the first conversion's signal edge comes after the step")
-        late = [item for item in converted if np.isfinite(item.sig) and (item.launch + item.sig) / 2 >= moment + 20e-9]
-        if not late:
-            raise WaveError(f"{name}: no conversion has its signal edge mid-line 20 ns after the step")
-        time, vc = waves["time"], signal(waves, "vc")
-        runs[name] = (fractional_code(converted[0]), fractional_code(late[0]), time_constant(time, vc, moment))
-    errors = [abs(runs["stepup"][1] - runs["stepdown"][0]), abs(runs["stepdown"][1] - runs["stepup"][0])]
-    print(f"step up: {runs['stepup'][1]:+.3f} against settled {runs['stepdown'][0]:+.3f}")
-    print(f"step down: {runs['stepdown'][1]:+.3f} against settled {runs['stepup'][0]:+.3f}")
+    """Conversions 20 ns after a step up and a step down, against the steady-state code of the level stepped to."""
+    waves, converted, held = run(folder, latches=False)
+    time, vc = waves["time"], signal(waves, "vc")
+    if len(held) != 3 or abs(held[2].value - held[0].value) > 1e-6 or held[1].value <= held[0].value:
+        raise WaveError("the input must step up from one level and back down to it")
+    steady = [levels.settled(converted, level, level.end, count=1) for level in held[:2]]
+    if not all(steady):
+        raise WaveError("a level before a step has no conversion launched after two others whose signal edge came before the step")
+    steady = [found[0] for found in steady]
+    period = np.median(np.diff([item.launch for item in converted]))
+    errors, taus = [], []
+    for name, before, after, reference in (("up", held[0], held[1], steady[1]), ("down", held[1], held[2], steady[0])):
+        moment = (before.end + after.start) / 2
+        late = [item for item in converted if np.isfinite(item.sig) and (item.launch + item.sig) / 2 >= moment + SETTLE]
+        if not late or late[0].sig >= after.end:
+            raise WaveError(f"step {name}: no conversion has its signal edge mid-line 20 ns after the step and before the next one")
+        if name == "up" and late[0].index >= reference.index:
+            raise WaveError("step up: the steady-state conversion does not come after the one read 20 ns after the step")
+        errors.append(abs(fractional_code(late[0]) - fractional_code(reference)))
+        print(f"step {name}: conversion {late[0].index} at {fractional_code(late[0]):+.3f} against steady state {fractional_code(reference):+.3f}")
+        start = np.mean(vc[window(time, before.end - period, before.end)])
+        end = np.mean(vc[window(time, after.end - period, after.end)])
+        taus.append(time_constant(time, vc, moment, start, end))
     figure("error_lsb", max(errors))
-    figure("tau_vc_ns", max(runs["stepup"][2], runs["stepdown"][2]) * 1e9)
+    figure("tau_vc_ns", max(taus) * 1e9)
 
 
-def offset(folder, lsb=3.125e-3, step_lsb=4):
-    """Input at transition 16 (ideally 0) from conversions at 0 and +4 LSB, in mV."""
-    vdd = supply(folder)
-    codes_found = []
-    for name in ("level0", "level1"):
-        waves = read(Path(folder) / f"{name}.txt")
-        codes_found.append(fractional_code(conversion.conversions(waves, vdd, VREF)[0]))
-    slope = (codes_found[1] - codes_found[0]) / step_lsb
+def offset(folder, lsb):
+    """Input at transition 16 (ideally 0), from the reading conversions of two levels, in mV."""
+    waves, converted, held = run(folder, latches=False)
+    if len(held) != 2:
+        raise WaveError(f"the offset run needs two held levels, not {len(held)}")
+    found = [fractional_code(item) for item in levels.readings(converted, held)]
+    slope = (found[1] - found[0]) / ((held[1].value - held[0].value) / lsb)
     if slope <= 0:
         raise WaveError("the code does not rise with the input")
-    figure("offset_mv", -codes_found[0] / slope * lsb * 1e3)
+    figure("offset_mv", (held[0].value - found[0] / slope * lsb) * 1e3)
     figure("slope_codes_per_lsb", slope)
+
+
+def ramp(folder, lsb):
+    """Missing codes at both ends of the range, from the latch bits of a slow ramp."""
+    waves, converted, _ = run(folder)
+    time, command = waves["time"], signal(waves, "vcmd")
+    middles = np.array([(item.launch + item.taps[conversion.TAPS // 2]) / 2 for item in converted])
+    inputs = at(time, command, middles)
+    bits = np.array([item.bits for item in converted])
+    segments = transfer.ramp_segments(inputs, lsb)
+    if len(segments) != 2:
+        raise WaveError(f"the ramp run needs a ramp at each end of the range, not {len(segments)}")
+    missing = []
+    for segment, latches in zip(sorted(segments, key=lambda part: inputs[part].mean()), (range(1, 7), range(26, 32))):
+        result = transfer.ramp_missing(bits[segment], latches)
+        for latch, flip in result.flips.items():
+            where = "never" if flip is None else f"at {inputs[segment][flip] / lsb:+.2f} LSB"
+            print(f"latch {latch:2d} flips {where}")
+        missing += result.missing
+    print("missing codes: " + (" ".join(str(code) for code in missing) or "none"))
+    figure("missing_codes", len(missing))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "settle50", "settle200", "offset"])
+    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "settle50", "settle200", "offset", "ramp50"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -186,9 +236,11 @@ def main(argv=None):
         elif args.bench.startswith("settle"):
             settle(args.folder)
         elif args.bench == "offset":
-            offset(args.folder)
+            offset(args.folder, LSB[args.bench])
+        elif args.bench == "ramp50":
+            ramp(args.folder, LSB[args.bench])
         else:
-            dnl(args.folder, 3.125e-3 if args.bench == "dnl50" else 12.5e-3)
+            dnl(args.folder, LSB[args.bench])
     except WaveError as error:
         print(f"Error: {error}")
         return 1

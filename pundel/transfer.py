@@ -77,3 +77,56 @@ def linearity(found, lsb):
     amplitude = 10 ** (-1 / 20) * 16 / 15
     hd2 = abs(bow) * amplitude ** 2 / 2
     return Linearity(found, dnl, float(np.min(finite)), float(np.max(finite)), missing, float(gain), float(hd2))
+
+
+@dataclasses.dataclass
+class RampCodes:
+    flips: dict                 # latch: first conversion from which it reads 1 to the end, or None
+    missing: list               # codes
+
+
+def ramp_segments(inputs, lsb, rate=0.5, rise=4.0):
+    """Runs of conversions over which the input never falls and rises by at most `rate` LSB a conversion.
+
+    Only runs that rise by `rise` LSB or more in all are kept, as index arrays.
+    """
+    steps = np.diff(np.asarray(inputs, dtype=float)) / lsb
+    slow = (steps >= -1e-6) & (steps <= rate * (1 + 1e-3))
+    found, start = [], 0
+    for index in range(len(steps) + 1):
+        if index == len(steps) or not slow[index]:
+            part = np.arange(start, index + 1)
+            if (inputs[part[-1]] - inputs[part[0]]) / lsb >= rise:
+                found.append(part)
+            start = index + 1
+    return found
+
+
+def ramp_missing(bits, latches):
+    """Missing codes between the given latches, from their bits over a rising ramp.
+
+    A latch flips at the first conversion from which it reads 1 to the end of
+    the ramp. Code k, between latches k and k+1, is missing when latch k+1
+    flips at an earlier conversion than latch k, or either never flips. Code 0
+    is missing when latch 1 never reads 0, and code 31 when latch 31 never
+    reads 1.
+    """
+    bits = np.asarray(bits, dtype=int)
+    latches = list(latches)
+    flips = {}
+    for latch in latches:
+        column = bits[:, latch - 1]
+        zeros = np.nonzero(column == 0)[0]
+        if column[-1] == 0:
+            flips[latch] = None
+        else:
+            flips[latch] = int(zeros[-1]) + 1 if len(zeros) else 0
+    missing = []
+    if latches[0] == 1 and not np.any(bits[:, 0] == 0):
+        missing.append(0)
+    for low, high in zip(latches[:-1], latches[1:]):
+        if flips[low] is None or flips[high] is None or flips[high] < flips[low]:
+            missing.append(low)
+    if latches[-1] == CODES - 1 and not np.any(bits[:, CODES - 2] == 1):
+        missing.append(CODES - 1)
+    return RampCodes(flips, missing)

@@ -3,81 +3,139 @@
 import numpy as np
 
 VDD = 1.2
-STEP = 5e-12
+GRID = 50e-12
 EDGE = 20e-12
 UNIT = 100e-12
 PERIOD = 10e-9
+FIRST = 1e-9             # first launch
+TAP1 = 12e-9             # tap 1 after its launch
 OFFSET = 30e-12          # latch sampling offset
 RESOLVE = 200e-12        # latch output change after its tap edge
+CLOCK_TO_Q = 100e-12     # D change after the capture edge
+RING = 150e6             # ringing frequency
 
 
-def digital(time, edges, start=0.0):
-    """A rail-to-rail signal with the given (time, level) edges, each EDGE long."""
-    points_t, points_v = [time[0]], [start]
+def rail(edges, start=0.0):
+    """Breakpoints of a rail-to-rail signal with the given (time, level) edges, each EDGE long."""
+    points = [(0.0, start)]
     level = start
     for moment, new in sorted(edges):
         if new == level:
             continue
-        points_t += [moment - EDGE / 2, moment + EDGE / 2]
-        points_v += [level, new]
+        points += [(moment - EDGE / 2, level), (moment + EDGE / 2, new)]
         level = new
-    points_t.append(time[-1])
-    points_v.append(level)
-    return np.interp(time, points_t, points_v)
+    return points
+
+
+def middle(launch):
+    """Mid-line time of a conversion: half way from its launch to tap 16."""
+    return launch + (TAP1 + 15 * UNIT) / 2
+
+
+def launches(count):
+    return FIRST + PERIOD * np.arange(count)
+
+
+def staircase(levels, lsb, periods=4, lag=17.5e-9):
+    """Inputs of each conversion and the command of a staircase read by each level's third conversion.
+
+    levels are in LSB; each holds for `periods` conversions (a number or one
+    per level), and the command changes `lag` after the reading conversion's
+    launch. Returns (inputs in volts, command breakpoints).
+    """
+    periods = np.broadcast_to(periods, len(levels))
+    inputs, command, start = [], [(0.0, levels[0] * lsb)], 0
+    for index, (level, count) in enumerate(zip(levels, periods)):
+        inputs += [level * lsb] * int(count)
+        if index + 1 < len(levels):
+            moment = FIRST + (start + 2) * PERIOD + lag
+            command += [(moment, level * lsb), (moment + 0.2e-9, levels[index + 1] * lsb)]
+        start += int(count)
+    return inputs, command
 
 
 def run(vins, lsb=3.125e-3, gain=1.0, late_output=0, swap_bits=False, skew=None, settle_gap=None,
-        sig_shift=0.0, command=None, tau=None):
-    """Waveforms of len(vins) conversions, one every PERIOD.
+        sig_shift=0.0, command=None, tau=None, dclk_copy=False, vref=None, bursts=(), rng=None, latch_skew=None, late_changes=None, extra=3):
+    """Waveforms of len(vins) conversions, one every PERIOD, and the latch code of each.
 
-    vins: input of each conversion (volts), which changes settle_gap before
-    the conversion's mid-line time (launch plus half the way to tap 16). gain scales the signal delay per volt. skew
+    vins: the input each conversion sees (volts). command: breakpoints of
+    VCMD; by default each input change comes settle_gap before the
+    conversion's mid-line time. gain scales the signal delay per volt. skew
     adds a delay to each tap (seconds, 31 values). late_output shifts D by
-    whole conversions; swap_bits exchanges D0 and D1.
+    whole conversions; swap_bits exchanges D0 and D1. latch_skew adds to
+    each latch's sampling offset (seconds, 31 values). dclk_copy makes DCLK a
+    copy of the capture clock instead of its inverse. vref: breakpoints of
+    VREF (0.6 V by default). bursts: (start, amplitude) of ringing at INN.
+    rng: (time, level) edges of RNG, which otherwise follows lsb. tau: VC
+    follows the command through one pole. late_changes: extra delay of D
+    after the capture edge of the given conversions (seconds).
     """
     count = len(vins)
-    end = 1e-9 + (count + 3) * PERIOD
-    time = np.arange(0, end, STEP)
-    launches = 1e-9 + PERIOD * np.arange(count)
+    end = FIRST + (count + extra) * PERIOD
+    starts = launches(count)
     skew = np.zeros(31) if skew is None else np.asarray(skew)
-    taps = launches[:, None] + 12e-9 + np.arange(31)[None, :] * UNIT + skew[None, :]
+    taps = starts[:, None] + TAP1 + np.arange(31)[None, :] * UNIT + skew[None, :]
     sig = taps[:, 15] + np.asarray(vins) / lsb * UNIT * gain + sig_shift
     captures = taps[:, 30] + 1e-9
-    waves = {"time": time}
-    waves["launch"] = digital(time, [(t, VDD) for t in launches] + [(t + PERIOD / 2, 0) for t in launches])
-    waves["capclk"] = digital(time, [(t, VDD) for t in captures] + [(t + PERIOD / 2, 0) for t in captures])
-    waves["dclk"] = waves["capclk"].copy()
+    points = {}
+    points["launch"] = rail([(t, VDD) for t in starts] + [(t + PERIOD / 2, 0) for t in starts])
+    points["capclk"] = rail([(t, VDD) for t in captures] + [(t + PERIOD / 2, 0) for t in captures])
+    if dclk_copy:
+        points["dclk"] = points["capclk"]
+    else:
+        points["dclk"] = rail([(t, 0) for t in captures] + [(t + PERIOD / 2, VDD) for t in captures], start=VDD)
     for k in range(31):
-        waves[f"tap{k + 1}"] = digital(time, [(t, VDD) for t in taps[:, k]] + [(t + PERIOD / 2, 0) for t in taps[:, k]])
-    waves["sig"] = digital(time, [(t, VDD) for t in sig] + [(t + 2e-9, 0) for t in captures])
-    bits = (sig[:, None] - taps > OFFSET).astype(int)
+        points[f"tap{k + 1}"] = rail([(t, VDD) for t in taps[:, k]] + [(t + PERIOD / 2, 0) for t in taps[:, k]])
+    points["sig"] = rail([(t, VDD) for t in sig] + [(t + 2e-9, 0) for t in captures])
+    latch_skew = np.zeros(31) if latch_skew is None else np.asarray(latch_skew)
+    bits = (sig[:, None] - taps > OFFSET + latch_skew[None, :]).astype(int)
     for k in range(31):
-        waves[f"t{k + 1}"] = digital(time, [(taps[n, k] + RESOLVE, VDD * bits[n, k]) for n in range(count)], start=VDD)
+        points[f"t{k + 1}"] = rail([(taps[n, k] + RESOLVE, VDD * bits[n, k]) for n in range(count)], start=VDD)
     codes = bits.sum(axis=1)
     outputs = []
     for m in range(count):
         source = m - 1 - late_output
         value = int(codes[source]) if 0 <= source < count else 0
-        outputs.append((captures[m] + 100e-12, value))
+        outputs.append((captures[m] + CLOCK_TO_Q + (late_changes or {}).get(m, 0.0), value))
     for b in range(5):
         bit = 1 - b if swap_bits and b < 2 else b
-        waves[f"d{b}"] = digital(time, [(t, VDD * ((value >> bit) & 1)) for t, value in outputs])
-    gap = 9e-9 if settle_gap is None else settle_gap
-    middles = (launches + taps[:, 15]) / 2
-    points = [(time[0], vins[0])]
-    for n in range(1, count):
-        if vins[n] != vins[n - 1]:
-            points += [(middles[n] - gap - 1e-12, vins[n - 1]), (middles[n] - gap, vins[n])]
-    points.append((time[-1], vins[-1]))
-    waves["vcmd"] = np.interp(time, *zip(*(command or points)))
+        points[f"d{b}"] = rail([(t, VDD * ((value >> bit) & 1)) for t, value in outputs])
+    if command is None:
+        gap = 9e-9 if settle_gap is None else settle_gap
+        command = [(0.0, vins[0])]
+        for n in range(1, count):
+            if vins[n] != vins[n - 1]:
+                moment = middle(starts[n]) - gap
+                command += [(moment - 1e-12, vins[n - 1]), (moment, vins[n])]
+    points["vcmd"] = list(command)
+    points["vref"] = list(vref or [(0.0, 0.6)])
+    if rng is None:
+        points["rng"] = [(0.0, VDD if lsb < 5e-3 else 0.0)]
+    else:
+        points["rng"] = rail([(t, VDD * level) for t, level in rng[1:]], start=VDD * rng[0][1])
+    points["rst_n"] = rail([(0.5e-9, VDD)])
+
+    # One time grid holds every breakpoint, so that edge times interpolate exactly.
+    corners = [t for signal in points.values() for t, _ in signal]
+    time = np.unique(np.concatenate((np.arange(0, end, GRID), [t for t in corners if 0 <= t <= end], [end])))
+    waves = {"time": time}
+    for name, signal in points.items():
+        moments, values = zip(*(sorted(signal) + [(end + 1.0, sorted(signal)[-1][1])]))
+        waves[name] = np.interp(time, moments, values)
+    ringing = np.zeros_like(time)
+    for start, amplitude in bursts:
+        after = time > start
+        age = time[after] - start
+        ringing[after] += amplitude * np.exp(-age * 1e8) * np.sin(2 * np.pi * RING * age)
+    waves["inn"] = -waves["vcmd"] + ringing
     if tau:
+        target = 0.3 - 4 * waves["vcmd"]
         vc = np.empty_like(time)
-        vc[0] = 0.3 - 4 * waves["vcmd"][0]
+        vc[0] = target[0]
         for index in range(1, len(time)):
-            vc[index] = vc[index - 1] + (0.3 - 4 * waves["vcmd"][index] - vc[index - 1]) * STEP / tau
+            decay = np.exp(-(time[index] - time[index - 1]) / tau)
+            vc[index] = target[index] + (vc[index - 1] - target[index]) * decay
         waves["vc"] = vc
-    waves["rng"] = np.full_like(time, VDD if lsb < 5e-3 else 0.0)
-    waves["rst_n"] = digital(time, [(0.5e-9, VDD)])
     for name, level in (("vdd", VDD), ("sp", 0.75), ("fold", 0.3), ("sn", 0.7)):
         waves[name] = np.full_like(time, level)
     return waves, codes
@@ -86,5 +144,5 @@ def run(vins, lsb=3.125e-3, gain=1.0, late_output=0, swap_bits=False, skew=None,
 def write(path, waves, names=None):
     names = names or list(waves)
     columns = np.column_stack([waves[name] for name in names])
-    header = " ".join("time" if name == "time" else f"v(xdut.{name})" for name in names)
-    np.savetxt(path, columns, header=header, comments="", fmt="%.9e")
+    header = " ".join("time" if name == "time" else f"v(xtb.xdut.{name})" for name in names)
+    np.savetxt(path, columns, header=header, comments="", fmt="%.12e")

@@ -4,7 +4,7 @@
 * are 0/1 commands for the RNG and RST_N pins, VSUPPLY is the deck's supply
 * source node so that the deck can read the converter's own current. The kit
 * buffers driving the pins run from a supply of their own.
-.subckt pundel_testbench VCMD RNGCMD RSTCMD VSUPPLY params: period=10n duty=0.5 first=5n tring=1
+.subckt pundel_testbench VCMD RNGCMD RSTCMD VSUPPLY params: period=10n duty=0.5 first=5n tring=1 tring2=1
 
 * Supplies
 xsupply VSUPPLY VDD 0 bench_supply
@@ -13,9 +13,11 @@ vbuffers VBUF 0 {vdd}
 * Clock, RNG and RST_N from kit buffers
 vclock CLKSRC 0 pulse(0 {vdd} {first} 50p 50p {duty*period-50p} {period})
 xclkbuf CLK CLKSRC VBUF 0 sg13g2_buf_4
-brng RNGSRC 0 v={vdd}*v(RNGCMD)
+* Linear sources: a B-source here stopped a long slow_cold run with
+* 'timestep too small' on its own branch.
+erng RNGSRC 0 RNGCMD 0 {vdd}
 xrngbuf RNG RNGSRC VBUF 0 sg13g2_buf_1
-brst RSTSRC 0 v={vdd}*v(RSTCMD)
+erst RSTSRC 0 RSTCMD 0 {vdd}
 xrstbuf RST_N RSTSRC VBUF 0 sg13g2_buf_1
 
 * Shared reference line
@@ -26,6 +28,7 @@ rreference VREFSRC VREF 2k
 gvalley HOT 0 VCMD 0 100
 xsense INP INN HOT sense_resistor
 xring INN switching_ringing tedge={tring}
+xring2 INN switching_ringing tedge={tring2}
 
 * Converter
 xdut VDD 0 INP INN RNG CLK VREF RST_N D0 D1 D2 D3 D4 DCLK pundel

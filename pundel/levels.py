@@ -1,0 +1,64 @@
+"""Held input levels of a stepped run and the conversions that read them."""
+
+import dataclasses
+
+import numpy as np
+
+from .waves import WaveError
+
+# A conversion reads a level in steady state only after this many conversions
+# were launched at the same level.
+PRECEDING = 2
+
+
+@dataclasses.dataclass
+class Level:
+    start: float                # first moment at the level
+    end: float                  # last moment at the level, or the end of the run
+    value: float
+
+
+def held(time, command, shortest=5e-9, tolerance=1e-6):
+    """Intervals of at least `shortest` in which the command stays within `tolerance` of one value."""
+    time = np.asarray(time, dtype=float)
+    command = np.asarray(command, dtype=float)
+    found = []
+    first = 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or abs(command[index] - command[first]) > tolerance:
+            if time[index - 1] - time[first] >= shortest:
+                found.append(Level(float(time[first]), float(time[index - 1]), float(command[first])))
+            first = index
+    return found
+
+
+def reading(conversions, level, preceding=PRECEDING):
+    """The conversion that reads a held level.
+
+    It is the first conversion launched at the level after `preceding` others
+    whose signal edge (SIG) came before the level ended. None if there is no
+    such conversion, which means the deck's schedule broke the rule.
+    """
+    inside = [item for item in conversions if level.start <= item.launch <= level.end]
+    candidates = [item for item in inside[preceding:] if np.isfinite(item.sig) and item.sig < level.end]
+    return candidates[0] if candidates else None
+
+
+def readings(conversions, levels, preceding=PRECEDING):
+    """The reading conversion of every level, or an error naming the first level that has none."""
+    found = []
+    for level in levels:
+        item = reading(conversions, level, preceding)
+        if item is None:
+            raise WaveError(f"the level {level.value * 1e3:+.3f} mV from {level.start * 1e9:.2f} ns to "
+                            f"{level.end * 1e9:.2f} ns has no conversion launched after {preceding} others "
+                            f"whose signal edge came before the level ended")
+        found.append(item)
+    return found
+
+
+def settled(conversions, level, before, preceding=PRECEDING, count=2):
+    """Up to `count` conversions of a level, each after `preceding` others, whose SIG came before `before`."""
+    inside = [item for item in conversions if level.start <= item.launch <= level.end]
+    candidates = [item for item in inside[preceding:] if np.isfinite(item.sig) and item.sig < min(before, level.end)]
+    return candidates[-count:]

@@ -39,7 +39,7 @@ option numdgt=9
 * clock edge, after the reading conversion's signal edge has left the line.
 * From +8 LSB up that edge leaves up to 21 ns after launch at slow_cold, so
 * those levels hold for five periods.
-compose levels values -18 -16 -14 -12 -8 -4 -1 1 4 8 12 14 16 18
+compose levels values (-18) (-16) (-14) (-12) (-8) (-4) (-1) 1 4 8 12 14 16 18
 compose periods values 4 4 4 4 4 4 4 4 4 5 5 5 5 5
 let count = length(levels)
 let points = vector(4*count - 2)

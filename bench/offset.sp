@@ -29,9 +29,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* Up to conversion 6's capture clock; the lines slow down as the supply
-* falls, and the samples run at typical.
-let tstop = 76.5n + (1.2 - supply)*60n
+* Up to conversion 6's capture clock. The samples run at typical, where it
+* comes at 75 ns; the lines slow down as the supply falls.
+let tstop = 76.5n
+if supply < 1.2
+  let tstop = 76.5n + (1.2 - supply)*60n
+end
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

@@ -128,8 +128,8 @@ Second review
      - M
      - Levels 8 LSB apart cannot see the two lines pulling on each other near
        mid-scale, where the edges travel side by side.
-     - Levels at 0, +-1, +-2, +-10 and +-20 LSB, transitions interpolated
-       piecewise between them.
+     - Levels at +-1 LSB around mid-scale within a staircase of 14 levels
+       (R17), transitions interpolated piecewise between them.
      - dnl50 and dnl200. The shield between the lines is a layout item and
        is pending.
    * - 2
@@ -156,5 +156,84 @@ Second review
      - SIG is set by the signal edge and cleared from the reference line
        before the earliest signal edge. The edge window is bounded by the
        front end's own limits on VC.
-     - func with +-20 LSB on +-50 mV and +24 LSB on +-200 mV. Runs at 45 % and
-       55 % duty are pending with the corner work.
+     - func with +-200 mV (+-64 LSB) on +-50 mV and +24 LSB on +-200 mV.
+       func45 and func55 run the same deck at 45 % and 55 % duty at the three
+       corners (``make duty``); no row uses them, to keep them out of CI.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its netlists and waveforms. R14 and R15
+ask for a second cut of the line and front end, which is pending; the others
+are about the benches and are covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 35 30 26
+
+   * - Case
+     - Sev.
+     - Failing case
+     - Fix
+     - Test or run
+   * - R14
+     - S
+     - The INL bow (hd2_lsb 0.71 LSB at typ, 0.96 LSB at slow_cold) caps the
+       model's SNDR below 27 dB.
+     - Pending with the second cut of the line.
+     - dnl50 and dnl200 print hd2_lsb at every corner.
+   * - R15
+     - S
+     - 229 units and 22 ns from LAUNCH to DONE at slow_cold: two conversions
+       in flight and no 200 MS/s.
+     - Pending with the second cut (64-unit line).
+     - The benches no longer assume that a conversion ends before the next
+       one starts.
+   * - R16
+     - S
+     - CI took about 545 CPU-minutes, with every arrival-time deck at 10 ps.
+     - Each deck's largest step comes from the parameter tmax and is chosen
+       against a 5 ps run of the same deck at typical.
+     - ``make stepcheck``; the comparison and the CPU time of each bench are
+       in the README.
+   * - R17
+     - S
+     - Levels 8 to 10 LSB apart hide a slope that changes within 2 LSB, and
+       missing codes were only counted from reversed taps.
+     - 14 levels at most 4 LSB apart and 2 LSB apart near both ends; a ramp
+       of 0.5 LSB a conversion through the latches at both ends.
+     - dnl50 and dnl200; ramp50 at slow_cold, held to no missing code by a
+       row of the project's own configuration.
+   * - R18
+     - S
+     - Static figures came from the first conversion after an operating
+       point.
+     - Each level is read by a conversion preceded by two at the same level,
+       and changes only after its signal edge has left the line. VREF is
+       printed at the tap edges of the reading conversions.
+     - dnl50, dnl200 and offset; settle reads its settled codes the same way.
+   * - R19
+     - S
+     - The ringing burst came with an input step, so no recovery was tested.
+     - Bursts on a held input at 0 and +8 LSB, each after at least 40 ns of
+       held input.
+     - func prints ring_error_lsb, held to 1 LSB by a row of the project's
+       own configuration.
+   * - R20
+     - S
+     - D changed a clock-to-Q after DCLK rose, since DCLK copied CAPCLK.
+     - DCLK is CAPCLK inverted, so it rises in the middle of D's eye.
+     - func prints d_setup_ps and d_hold_ps, held to the slow Liberty's setup
+       and hold of sg13g2_dfrbpq_1 by rows of the project's own.
+   * - R21
+     - M
+     - RNG drives about 3 pF directly and VCREF moves for about 30 ns after a
+       range change.
+     - RNG buffered inside the front end, pending with the second cut.
+     - func prints rng_recovery_ns for both RNG edges on a held input.
+   * - R22
+     - M
+     - The loop bench loaded PB and NB with mirrors that the front end no
+       longer has.
+     - loop and startup load the bias with the real front end.
+     - loop at every corner.

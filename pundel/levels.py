@@ -62,3 +62,19 @@ def settled(conversions, level, before, preceding=PRECEDING, count=2):
     inside = [item for item in conversions if level.start <= item.launch <= level.end]
     candidates = [item for item in inside[preceding:] if np.isfinite(item.sig) and item.sig < min(before, level.end)]
     return candidates[-count:]
+
+
+def check_spacing(values, lsb, gap=4.0, end_gap=2.0, near=12.0, beyond=15 / 0.85):
+    """Refuse staircase levels that could hide a DNL error or leave an end transition unbracketed.
+
+    Levels may be `gap` LSB apart, and `end_gap` LSB apart where both lie
+    `near` LSB or more from mid-scale. The outer levels must pass `beyond`
+    LSB, where transitions 1 and 31 fall at a gain error of -15 %.
+    """
+    scaled = np.sort(np.asarray(values, dtype=float)) / lsb
+    if len(scaled) < 2 or scaled[0] > -beyond or scaled[-1] < beyond:
+        raise WaveError(f"the levels must reach beyond +-{beyond:.2f} LSB")
+    for low, high in zip(scaled[:-1], scaled[1:]):
+        limit = end_gap if min(abs(low), abs(high)) >= near else gap
+        if high - low > limit * (1 + 1e-6):
+            raise WaveError(f"the levels at {low:+.2f} and {high:+.2f} LSB are more than {limit:g} LSB apart")

@@ -57,6 +57,7 @@ def window(time, start, stop):
 
 def staircase(waves, converted, held, lsb):
     """Reading conversions of a staircase, the latch sampling offset and the static transfer."""
+    levels.check_spacing([level.value for level in held], lsb)
     readers = levels.readings(converted, held)
     offset = conversion.sampling_offset(conversion.offset_pairs(readers))
     delays = [item.sig - item.taps - offset for item in readers]

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -57,6 +59,21 @@ def test_level_with_one_preceding_conversion_has_no_reading():
     waves, _ = synthetic.run(vins, command=command)
     held = levels.held(waves["time"], waves["vcmd"])
     assert levels.reading(converted(waves), held[1]) is None
+
+
+@pytest.mark.parametrize("values", [[-18, -16, -14, -12, -8, -4, -1, 1, 4, 8, 12, 14, 16, 18],
+                                    [18, -18, 0, -4, 4, -8, 8, -12, 12, -14, 14, -16, 16]])
+def test_staircase_spacing_accepts_the_planned_levels(values):
+    levels.check_spacing([value * LSB for value in values], LSB)
+
+
+@pytest.mark.parametrize("values, message", [([-18, -16, -14, -12, -8, -4, -1, 1, 4, 8, 12, 14, 16], "beyond"),
+                                             ([-18, -16, -14, -12, -8, -4, 1, 4, 8, 12, 14, 16, 18], "-4.00 and +1.00"),
+                                             ([-18, -15, -12, -8, -4, 0, 4, 8, 12, 14, 16, 18], "-18.00 and -15.00"),
+                                             ([-73, 1, 4, 8, 12, 14, 16, 18], "-73.00 and +1.00")])
+def test_staircase_spacing_refuses_gaps_and_short_ends(values, message):
+    with pytest.raises(WaveError, match=re.escape(message)):
+        levels.check_spacing([value * LSB for value in values], LSB)
 
 
 # Ringing bursts

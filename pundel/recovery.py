@@ -6,7 +6,7 @@ from .conversion import TAPS
 from .levels import Level, settled
 from .waves import WaveError
 
-THRESHOLD = 10e-3               # ringing at INN that marks a burst
+THRESHOLD = 20e-3               # ringing at INN that marks a burst; an input step rings INN by about 10 mV
 QUIET = 40e-9                   # held input before a burst
 VALID = 1.0                     # LSB from the settled code
 

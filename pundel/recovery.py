@@ -12,14 +12,20 @@ VALID = 1.0                     # LSB from the settled code
 
 
 def bursts(time, ringing, threshold=THRESHOLD, quiet=QUIET):
-    """Start of each ringing burst: the first sample above threshold after at least `quiet` below it."""
-    loud = time[np.abs(ringing) > threshold]
+    """Start of each ringing burst.
+
+    A burst is the first sample above threshold after at least `quiet` below
+    it, and starts at the last sample before that within a tenth of the
+    threshold of zero.
+    """
+    size = np.abs(ringing)
     found = []
     previous = -np.inf
-    for moment in loud:
-        if moment - previous >= quiet:
-            found.append(float(moment))
-        previous = moment
+    for index in np.nonzero(size > threshold)[0]:
+        if time[index] - previous >= quiet:
+            calm = np.nonzero(size[:index] < threshold / 10)[0]
+            found.append(float(time[calm[-1]] if len(calm) else time[index]))
+        previous = time[index]
     return found
 
 

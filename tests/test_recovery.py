@@ -79,11 +79,14 @@ def test_staircase_spacing_refuses_gaps_and_short_ends(values, message):
 # Ringing bursts
 
 def test_burst_starts_need_quiet_between_them():
-    time = np.arange(0, 300e-9, 50e-12)
+    time = np.arange(0, 300e-9, 10e-12)
     ringing = np.zeros_like(time)
     for start in (50e-9, 75e-9, 200e-9):
         after = time >= start
         ringing[after] += 0.08 * np.exp(-(time[after] - start) * 1e8) * np.sin(2 * np.pi * 150e6 * (time[after] - start))
+    # an input step rings INN through the hot lead by about 10 mV
+    step = time >= 120e-9
+    ringing[step] += 0.012 * np.exp(-(time[step] - 120e-9) / 4e-9) * np.sin(2 * np.pi * 4.8e9 * (time[step] - 120e-9))
     starts = recovery.bursts(time, ringing)
     assert len(starts) == 2
     assert starts[0] == pytest.approx(50e-9, abs=0.2e-9)

@@ -5,35 +5,39 @@
 .include bench/lib/encoder_rtl.spice
 .include ip/pundel.spice
 
-.param duty=0.5 tmax=20p
+.param duty=0.5 tmax=40p lsb=3.125m
 
 * Input and range
-* Clock edges come at 5 ns + k 10 ns, and every input change ends 0.5 ns
-* before one. In order: a burst at 0 on +-50 mV after 45 ns of held input,
-* RNG to +-200 mV at the same input, +24 LSB overrange, +25 mV held across
-* RNG back to +-50 mV and a burst at +8 LSB 90 ns after it, -200 mV and
-* +200 mV on +-50 mV (codes 0 to 31), and a ramp of 0.5 LSB a conversion
-* across transition 16.
-vinput vcmd 0 pwl(0 0 183.5n 0 184.5n 0.3 233.5n 0.3 234.5n 0.025 393.5n 0.025 394.5n -0.2 433.5n -0.2
-+ 434.5n 0.2 483.5n 0.2 484.5n -0.003125 524.5n 0.003125)
-vrange rngcmd 0 pwl(0 1 93.5n 1 93.6n 0 253.5n 0 253.6n 1)
+* Clock edges come at 5 ns + k 10 ns, and every change comes 0.5 ns before
+* one. In order: a burst at 0 on +-50 mV after 60 ns of held input, +8 LSB
+* and a burst there after 60 ns, RNG to +-200 mV and back on held inputs
+* with +24 LSB of overrange between, -200 mV and +200 mV on +-50 mV (codes
+* 0 and 31), and a ramp of 0.5 LSB a conversion across transition 16. Every
+* hold lasts until the edges of the conversions that read it have left the
+* line at slow_cold, and holds that are checked as settled last 30 ns.
+vinput vcmd 0 pwl(0 0 104.5n 0 105n {8*lsb} 264.5n {8*lsb} 265n 0.3 284.5n 0.3 285n {8*lsb} 364.5n {8*lsb}
++ 365n -0.2 394.5n -0.2 395n 0.2 424.5n 0.2 425n {-0.5*lsb} 434.5n {-0.5*lsb} 435n 0 444.5n 0 445n {0.5*lsb})
+vrange rngcmd 0 pwl(0 1 204.5n 1 204.6n 0 304.5n 0 304.6n 1)
 vreset rstcmd 0 pwl(0 0 1n 0 1.1n 1)
 vsupply vsupply 0 {vdd}
-xtb vcmd rngcmd rstcmd vsupply pundel_testbench duty={duty} tring=45n tring2=345n
+xtb vcmd rngcmd rstcmd vsupply vdd inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel_environment duty={duty} tring=60n tring2=165n
+xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 
-.option klu
+* A 40 ps step moves SIG against the taps by under 0.1 LSB against a 5 ps
+* run, which no figure here is near; the looser truncation error keeps the
+* solver from rejecting steps on every edge.
+.option klu trtol=20
 .csparam duty={duty}
 .csparam tmax={tmax}
-.save v(vcmd) v(xtb.rng) v(xtb.rst_n) v(xtb.inn) v(xtb.xdut.launch) v(xtb.xdut.capclk) v(xtb.dclk) v(xtb.xdut.sig)
-+ v(xtb.xdut.tap1) v(xtb.xdut.tap2) v(xtb.xdut.tap3) v(xtb.xdut.tap4) v(xtb.xdut.tap5) v(xtb.xdut.tap6) v(xtb.xdut.tap7) v(xtb.xdut.tap8)
-+ v(xtb.xdut.tap9) v(xtb.xdut.tap10) v(xtb.xdut.tap11) v(xtb.xdut.tap12) v(xtb.xdut.tap13) v(xtb.xdut.tap14) v(xtb.xdut.tap15) v(xtb.xdut.tap16)
-+ v(xtb.xdut.tap17) v(xtb.xdut.tap18) v(xtb.xdut.tap19) v(xtb.xdut.tap20) v(xtb.xdut.tap21) v(xtb.xdut.tap22) v(xtb.xdut.tap23) v(xtb.xdut.tap24)
-+ v(xtb.xdut.tap25) v(xtb.xdut.tap26) v(xtb.xdut.tap27) v(xtb.xdut.tap28) v(xtb.xdut.tap29) v(xtb.xdut.tap30) v(xtb.xdut.tap31)
-+ v(xtb.xdut.t1) v(xtb.xdut.t2) v(xtb.xdut.t3) v(xtb.xdut.t4) v(xtb.xdut.t5) v(xtb.xdut.t6) v(xtb.xdut.t7) v(xtb.xdut.t8)
-+ v(xtb.xdut.t9) v(xtb.xdut.t10) v(xtb.xdut.t11) v(xtb.xdut.t12) v(xtb.xdut.t13) v(xtb.xdut.t14) v(xtb.xdut.t15) v(xtb.xdut.t16)
-+ v(xtb.xdut.t17) v(xtb.xdut.t18) v(xtb.xdut.t19) v(xtb.xdut.t20) v(xtb.xdut.t21) v(xtb.xdut.t22) v(xtb.xdut.t23) v(xtb.xdut.t24)
-+ v(xtb.xdut.t25) v(xtb.xdut.t26) v(xtb.xdut.t27) v(xtb.xdut.t28) v(xtb.xdut.t29) v(xtb.xdut.t30) v(xtb.xdut.t31)
-+ v(xtb.d0) v(xtb.d1) v(xtb.d2) v(xtb.d3) v(xtb.d4)
+.save v(vcmd) v(rng) v(rst_n) v(inn) v(vref) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.launch) v(xdut.capclk) v(xdut.sig)
++ v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9)
++ v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17)
++ v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25)
++ v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31)
++ v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10)
++ v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(xdut.t16) v(xdut.t17) v(xdut.t18) v(xdut.t19) v(xdut.t20)
++ v(xdut.t21) v(xdut.t22) v(xdut.t23) v(xdut.t24) v(xdut.t25) v(xdut.t26) v(xdut.t27) v(xdut.t28) v(xdut.t29) v(xdut.t30)
++ v(xdut.t31)
 
 .control
 set wr_singlescale
@@ -42,7 +46,7 @@ option numdgt=9
 echo "duty = $&duty"
 
 * Up to the capture clock of the last ramp conversion at slow_cold
-let tstop = 548n
+let tstop = 468n
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

@@ -1,40 +1,29 @@
-* PUNDEL input offset on the +-50 mV range, from steady-state conversions at 0 and +4 LSB
+* PUNDEL input offset on the +-50 mV range, read in steady state at zero input
 .include bench/lib/supply.spice
 .include bench/lib/sense.spice
 .include bench/lib/testbench.spice
-.include bench/lib/encoder_load.spice
+.include bench/lib/arrival_loads.spice
 .include ip/pundel.spice
 
-.param tmax=20p
-
-* Conversion 2 reads 0 and conversion 6 reads +4 LSB, each after two
-* conversions launched at its level.
-vinput vcmd 0 pwl(0 0 38.5n 0 39.5n 0.0125)
+.param first=0.5n period=10n tmax=20p
+vinput vcmd 0 0
 vrange rngcmd 0 1
-vreset rstcmd 0 1
-vsupply vsupply 0 {vdd}
-xtb vcmd rngcmd rstcmd vsupply pundel_testbench first=0.5n
+.include bench/lib/core_bench.spice
+.save v(vcmd) v(launch) v(capclk) v(sig)
++ v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15)
++ v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29)
++ v(tap30) v(tap31)
 
-.option klu
-.csparam tmax={tmax}
-.csparam supply={vdd}
-.save v(vcmd) v(xtb.xdut.launch) v(xtb.xdut.capclk) v(xtb.xdut.sig)
-+ v(xtb.xdut.tap1) v(xtb.xdut.tap2) v(xtb.xdut.tap3) v(xtb.xdut.tap4) v(xtb.xdut.tap5) v(xtb.xdut.tap6) v(xtb.xdut.tap7) v(xtb.xdut.tap8)
-+ v(xtb.xdut.tap9) v(xtb.xdut.tap10) v(xtb.xdut.tap11) v(xtb.xdut.tap12) v(xtb.xdut.tap13) v(xtb.xdut.tap14) v(xtb.xdut.tap15) v(xtb.xdut.tap16)
-+ v(xtb.xdut.tap17) v(xtb.xdut.tap18) v(xtb.xdut.tap19) v(xtb.xdut.tap20) v(xtb.xdut.tap21) v(xtb.xdut.tap22) v(xtb.xdut.tap23) v(xtb.xdut.tap24)
-+ v(xtb.xdut.tap25) v(xtb.xdut.tap26) v(xtb.xdut.tap27) v(xtb.xdut.tap28) v(xtb.xdut.tap29) v(xtb.xdut.tap30) v(xtb.xdut.tap31)
-
+* The third conversion reads the level, up to its capture clock 101 units after launch
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-
-* Up to conversion 6's capture clock. The samples run at typical, where it
-* comes at 75 ns; the lines slow down as the supply falls.
-let tstop = 76.5n
-if supply < 1.2
-  let tstop = 76.5n + (1.2 - supply)*60n
+let unit = 0.135n
+if supply < 1.14
+  let unit = 0.21n
 end
+let tstop = first + 2*period + 101*unit
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

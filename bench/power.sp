@@ -6,17 +6,18 @@
 .include ip/pundel.spice
 
 * A ramp over the +-50 mV range keeps the encoder busy.
-vinput vcmd 0 pwl(0 -0.05 45n 0.05)
+vinput vcmd 0 pwl(0 -0.05 55n 0.05)
 vrange rngcmd 0 1
 vreset rstcmd 0 pwl(0 0 1n 0 1.1n 1)
 vsupply vsupply 0 {vdd}
-xtb vcmd rngcmd rstcmd vsupply pundel_testbench first=0.5n
+xtb vcmd rngcmd rstcmd vsupply vdd inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel_environment first=0.5n
+xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 
-.option klu
+.option klu trtol=20
 .save i(vsupply)
 
-* Average over two clock periods once both lines are full of edges
-.tran 10p 45n
-.meas tran supply_current avg i(vsupply) from=25n to=45n
+* Average over two clock periods after three conversions
+.tran 40p 55n
+.meas tran supply_current avg i(vsupply) from=35n to=55n
 .meas tran power_mw param='-supply_current*vdd*1000'
 .end

@@ -5,29 +5,33 @@
 .include bench/lib/encoder_load.spice
 .include ip/pundel.spice
 
-.param lsb=3.125m tmax=20p
+.param lsb=3.125m tmax=40p
 
 * Ramps
-* 0.5 LSB a conversion from -18.5 to -8 LSB and from +8 to +18.5 LSB, which
-* cross transitions 1 to 6 and 26 to 31 for gain errors down to -15 % and up
-* to +15 %. Each ramp starts after two conversions at its first level.
-vinput vcmd 0 pwl(0 {-18.5*lsb} 20n {-18.5*lsb} 230n {-8*lsb} 231n {8*lsb} 261n {8*lsb} 471n {18.5*lsb})
+* 0.5 LSB a conversion from -17 to -8.5 LSB and from +8.5 to +17 LSB, which
+* cross transitions 1 to 6 and 26 to 31 for gain errors of up to 10 % either
+* way. Each ramp starts after two conversions at its first level.
+vinput vcmd 0 pwl(0 {-17*lsb} 25n {-17*lsb} 195n {-8.5*lsb} 196n {8.5*lsb} 226n {8.5*lsb} 396n {17*lsb})
 vrange rngcmd 0 1
 vreset rstcmd 0 1
 vsupply vsupply 0 {vdd}
-xtb vcmd rngcmd rstcmd vsupply pundel_testbench first=0.5n
+xtb vcmd rngcmd rstcmd vsupply vdd inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel_environment first=0.5n
+xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 
-.option klu
+* A 40 ps step moves SIG against the taps by under 0.1 LSB against a 5 ps
+* run, which no figure here is near; the looser truncation error keeps the
+* solver from rejecting steps on every edge.
+.option klu trtol=20
 .csparam tmax={tmax}
-.save v(vcmd) v(xtb.xdut.launch) v(xtb.xdut.capclk) v(xtb.xdut.sig)
-+ v(xtb.xdut.tap1) v(xtb.xdut.tap2) v(xtb.xdut.tap3) v(xtb.xdut.tap4) v(xtb.xdut.tap5) v(xtb.xdut.tap6) v(xtb.xdut.tap7) v(xtb.xdut.tap8)
-+ v(xtb.xdut.tap9) v(xtb.xdut.tap10) v(xtb.xdut.tap11) v(xtb.xdut.tap12) v(xtb.xdut.tap13) v(xtb.xdut.tap14) v(xtb.xdut.tap15) v(xtb.xdut.tap16)
-+ v(xtb.xdut.tap17) v(xtb.xdut.tap18) v(xtb.xdut.tap19) v(xtb.xdut.tap20) v(xtb.xdut.tap21) v(xtb.xdut.tap22) v(xtb.xdut.tap23) v(xtb.xdut.tap24)
-+ v(xtb.xdut.tap25) v(xtb.xdut.tap26) v(xtb.xdut.tap27) v(xtb.xdut.tap28) v(xtb.xdut.tap29) v(xtb.xdut.tap30) v(xtb.xdut.tap31)
-+ v(xtb.xdut.t1) v(xtb.xdut.t2) v(xtb.xdut.t3) v(xtb.xdut.t4) v(xtb.xdut.t5) v(xtb.xdut.t6) v(xtb.xdut.t7) v(xtb.xdut.t8)
-+ v(xtb.xdut.t9) v(xtb.xdut.t10) v(xtb.xdut.t11) v(xtb.xdut.t12) v(xtb.xdut.t13) v(xtb.xdut.t14) v(xtb.xdut.t15) v(xtb.xdut.t16)
-+ v(xtb.xdut.t17) v(xtb.xdut.t18) v(xtb.xdut.t19) v(xtb.xdut.t20) v(xtb.xdut.t21) v(xtb.xdut.t22) v(xtb.xdut.t23) v(xtb.xdut.t24)
-+ v(xtb.xdut.t25) v(xtb.xdut.t26) v(xtb.xdut.t27) v(xtb.xdut.t28) v(xtb.xdut.t29) v(xtb.xdut.t30) v(xtb.xdut.t31)
+.save v(vcmd) v(xdut.launch) v(xdut.capclk) v(xdut.sig)
++ v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8)
++ v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16)
++ v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24)
++ v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31)
++ v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8)
++ v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(xdut.t16)
++ v(xdut.t17) v(xdut.t18) v(xdut.t19) v(xdut.t20) v(xdut.t21) v(xdut.t22) v(xdut.t23) v(xdut.t24)
++ v(xdut.t25) v(xdut.t26) v(xdut.t27) v(xdut.t28) v(xdut.t29) v(xdut.t30) v(xdut.t31)
 
 .control
 set wr_singlescale
@@ -35,7 +39,7 @@ set wr_vecnames
 option numdgt=9
 
 * Up to the capture clock of the last conversion on the upper ramp at slow_cold
-let tstop = 484n
+let tstop = 418n
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

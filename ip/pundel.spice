@@ -1,6 +1,9 @@
 * PUNDEL top level: wires the blocks; included by the benches
 
-.subckt pundel VDD VSS INP INN RNG CLK VREF RST_N D0 D1 D2 D3 D4 DCLK
+* Converter up to the comparators
+* Benches that read arrival times only use this part with the comparators'
+* input devices as the load, since the 31 latches take a third of the run.
+.subckt pundel_core VDD VSS INP INN RNG CLK VREF LAUNCH SIG CAPCLK DCLK VC VCN VCREF VCNREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31
 
 * Bias, front end and clocks
 xbias VDD VSS PB NB pundel_bias
@@ -10,6 +13,52 @@ xclock VDD VSS CLK DONE LAUNCH CAPCLK DCLK pundel_clock
 * Delay lines and SIG
 xlines VDD VSS LAUNCH VC VCN VCREF VCNREF SEND CLR TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 DONE pundel_lines
 xsig VDD VSS SEND CLR SIG pundel_sighold
+
+* VREF decoupling
+xcvref VREF VSS cap_cmim w=50u l=50u ; about 3.7 pF, holds VREF against 31 comparator kicks
+
+* Estimated wire loads of the nets outside the line array
+xwlaunch LAUNCH VSS cparasitic c=20f
+xwvc VC VSS cparasitic c=20f
+xwvcn VCN VSS cparasitic c=20f
+xwvcref VCREF VSS cparasitic c=20f
+xwvcnref VCNREF VSS cparasitic c=20f
+xwsig SIG VSS cparasitic c=60f
+xwtap1 TAP1 VSS cparasitic c=5f
+xwtap2 TAP2 VSS cparasitic c=5f
+xwtap3 TAP3 VSS cparasitic c=5f
+xwtap4 TAP4 VSS cparasitic c=5f
+xwtap5 TAP5 VSS cparasitic c=5f
+xwtap6 TAP6 VSS cparasitic c=5f
+xwtap7 TAP7 VSS cparasitic c=5f
+xwtap8 TAP8 VSS cparasitic c=5f
+xwtap9 TAP9 VSS cparasitic c=5f
+xwtap10 TAP10 VSS cparasitic c=5f
+xwtap11 TAP11 VSS cparasitic c=5f
+xwtap12 TAP12 VSS cparasitic c=5f
+xwtap13 TAP13 VSS cparasitic c=5f
+xwtap14 TAP14 VSS cparasitic c=5f
+xwtap15 TAP15 VSS cparasitic c=5f
+xwtap16 TAP16 VSS cparasitic c=5f
+xwtap17 TAP17 VSS cparasitic c=5f
+xwtap18 TAP18 VSS cparasitic c=5f
+xwtap19 TAP19 VSS cparasitic c=5f
+xwtap20 TAP20 VSS cparasitic c=5f
+xwtap21 TAP21 VSS cparasitic c=5f
+xwtap22 TAP22 VSS cparasitic c=5f
+xwtap23 TAP23 VSS cparasitic c=5f
+xwtap24 TAP24 VSS cparasitic c=5f
+xwtap25 TAP25 VSS cparasitic c=5f
+xwtap26 TAP26 VSS cparasitic c=5f
+xwtap27 TAP27 VSS cparasitic c=5f
+xwtap28 TAP28 VSS cparasitic c=5f
+xwtap29 TAP29 VSS cparasitic c=5f
+xwtap30 TAP30 VSS cparasitic c=5f
+xwtap31 TAP31 VSS cparasitic c=5f
+.ends pundel_core
+
+.subckt pundel VDD VSS INP INN RNG CLK VREF RST_N D0 D1 D2 D3 D4 DCLK
+xcore VDD VSS INP INN RNG CLK VREF LAUNCH SIG CAPCLK DCLK VC VCN VCREF VCNREF TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 pundel_core
 
 * Comparators
 xlatch1 VDD VSS TAP1 SIG VREF T1 pundel_latch
@@ -46,46 +95,4 @@ xlatch31 VDD VSS TAP31 SIG VREF T31 pundel_latch
 
 * Encoder, defined by the bench as RTL in co-simulation or as kit cells
 xencoder VDD VSS CAPCLK RST_N T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 D0 D1 D2 D3 D4 pundel_encoder
-
-* VREF decoupling
-xcvref VREF VSS cap_cmim w=36u l=36u ; about 2 pF, holds VREF against 31 comparator kicks
-
-* Estimated wire loads
-xwlaunch LAUNCH VSS cparasitic c=20f
-xwsig SIG VSS cparasitic c=60f
-xwvc VC VSS cparasitic c=50f
-xwvcref VCREF VSS cparasitic c=50f
-xwvcn VCN VSS cparasitic c=50f
-xwvcnref VCNREF VSS cparasitic c=50f
-xwtap1 TAP1 VSS cparasitic c=5f
-xwtap2 TAP2 VSS cparasitic c=5f
-xwtap3 TAP3 VSS cparasitic c=5f
-xwtap4 TAP4 VSS cparasitic c=5f
-xwtap5 TAP5 VSS cparasitic c=5f
-xwtap6 TAP6 VSS cparasitic c=5f
-xwtap7 TAP7 VSS cparasitic c=5f
-xwtap8 TAP8 VSS cparasitic c=5f
-xwtap9 TAP9 VSS cparasitic c=5f
-xwtap10 TAP10 VSS cparasitic c=5f
-xwtap11 TAP11 VSS cparasitic c=5f
-xwtap12 TAP12 VSS cparasitic c=5f
-xwtap13 TAP13 VSS cparasitic c=5f
-xwtap14 TAP14 VSS cparasitic c=5f
-xwtap15 TAP15 VSS cparasitic c=5f
-xwtap16 TAP16 VSS cparasitic c=5f
-xwtap17 TAP17 VSS cparasitic c=5f
-xwtap18 TAP18 VSS cparasitic c=5f
-xwtap19 TAP19 VSS cparasitic c=5f
-xwtap20 TAP20 VSS cparasitic c=5f
-xwtap21 TAP21 VSS cparasitic c=5f
-xwtap22 TAP22 VSS cparasitic c=5f
-xwtap23 TAP23 VSS cparasitic c=5f
-xwtap24 TAP24 VSS cparasitic c=5f
-xwtap25 TAP25 VSS cparasitic c=5f
-xwtap26 TAP26 VSS cparasitic c=5f
-xwtap27 TAP27 VSS cparasitic c=5f
-xwtap28 TAP28 VSS cparasitic c=5f
-xwtap29 TAP29 VSS cparasitic c=5f
-xwtap30 TAP30 VSS cparasitic c=5f
-xwtap31 TAP31 VSS cparasitic c=5f
 .ends pundel

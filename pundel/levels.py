@@ -35,13 +35,15 @@ def held(time, command, shortest=5e-9, tolerance=1e-6):
 def reading(conversions, level, preceding=PRECEDING):
     """The conversion that reads a held level.
 
-    It is the first conversion launched at the level after `preceding` others
-    whose signal edge (SIG) came before the level ended. None if there is no
-    such conversion, which means the deck's schedule broke the rule.
+    It is the last conversion launched at the level after at least
+    `preceding` others whose signal edge (SIG) came before the level ended,
+    so that a level held longer, such as the first one after the operating
+    point, is read as late as it allows. None if there is no such
+    conversion, which means the deck's schedule broke the rule.
     """
     inside = [item for item in conversions if level.start <= item.launch <= level.end]
     candidates = [item for item in inside[preceding:] if np.isfinite(item.sig) and item.sig < level.end]
-    return candidates[0] if candidates else None
+    return candidates[-1] if candidates else None
 
 
 def readings(conversions, levels, preceding=PRECEDING):

@@ -55,30 +55,20 @@ def window(time, start, stop):
     return inside
 
 
-def staircase(waves, converted, held, lsb):
-    """Reading conversions of a staircase, the latch sampling offset and the static transfer."""
+def dnl(folder, lsb):
+    """Static transfer from arrival times; the comparators are only a load here."""
+    waves, converted, held = run(folder, latches=False)
+    time = waves["time"]
     levels.check_spacing([level.value for level in held], lsb)
     readers = levels.readings(converted, held)
-    offset = conversion.sampling_offset(conversion.offset_pairs(readers))
-    delays = [item.sig - item.taps - offset for item in readers]
+    delays = [item.sig - item.taps for item in readers]
     if not np.all(np.isfinite(delays)):
         raise WaveError("SIG did not rise near tap 16 at some level")
-    return readers, offset, transfer.linearity(transfer.transitions([level.value for level in held], delays), lsb)
+    result = transfer.linearity(transfer.transitions([level.value for level in held], delays), lsb)
 
-
-def dnl(folder, lsb):
-    waves, converted, held = run(folder)
-    time = waves["time"]
-    readers, offset, result = staircase(waves, converted, held, lsb)
-
-    # Latches against arrival times, headroom and VREF, on the reading conversions
-    mismatches = 0
+    # Headroom of the pair and the tails at and beyond full scale, while the reading conversion's edge is in the line
     headroom = {"vsd_inp_min_v": [], "vsd_inn_min_v": [], "vsd_tail_min_v": []}
-    vref = []
     for level, item in zip(held, readers):
-        bits, ties = conversion.predicted_bits(waves, item, VREF, offset)
-        mismatches += int(np.sum((bits != item.bits) & ~ties))
-        vref.append(at(time, signal(waves, "vref"), item.taps))
         if abs(level.value) >= 16 * lsb:
             inside = window(time, item.launch, item.sig)
             supply_node, source_p, drain_p, source_n = (signal(waves, name)[inside] for name in ("vdd", "sp", "fold", "sn"))
@@ -86,7 +76,7 @@ def dnl(folder, lsb):
             headroom["vsd_inn_min_v"].append(np.min(source_n))
             headroom["vsd_tail_min_v"].append(np.min(supply_node - np.maximum(source_p, source_n)))
         print(f"level {level.value * 1e3:+8.3f} mV: read by conversion {item.index:2d} launched at {item.launch * 1e9:7.2f} ns, "
-              f"latch code {conversion.code(item.bits):2d}, arrival code {conversion.code(bits):2d}")
+              f"SIG {fractional_code(item):+7.3f} units from tap 16")
     for k, value in enumerate(result.transitions, start=1):
         print(f"transition {k:2d} at {value * 1e3:+8.3f} mV")
     figure("dnl_min_lsb", result.dnl_min)
@@ -94,14 +84,10 @@ def dnl(folder, lsb):
     figure("missing_codes", result.missing_codes)
     figure("gain_error_pct", result.gain_error_pct)
     figure("hd2_lsb", result.hd2_lsb)
-    figure("latch_mismatches", mismatches)
-    figure("latch_sampling_ps", offset * 1e12)
     for name, values in headroom.items():
         if not values:
             raise WaveError("no level at or beyond full scale, so the pair's headroom is unknown")
         figure(name, min(values))
-    figure("vref_min_v", np.min(vref))
-    figure("vref_max_v", np.max(vref))
 
 
 def func(folder):
@@ -124,6 +110,13 @@ def func(folder):
         errors += bool(item.errors)
     setup, hold = codes.output_timing(waves, vdd, converted, first_valid)
 
+    # Latches against arrival times, and VREF when the taps fire
+    mismatches, vref = 0, []
+    for item in converted[first_valid:]:
+        bits, ties = conversion.predicted_bits(waves, item, VREF, offset)
+        mismatches += int(np.sum((bits != item.bits) & ~ties))
+        vref.append(at(time, signal(waves, "vref"), item.taps))
+
     # Ringing bursts and range changes on a held input
     ringing = signal(waves, "inn") + signal(waves, "vcmd")
     bursts = recovery.bursts(time, ringing)
@@ -144,6 +137,9 @@ def func(folder):
     figure("conversions_checked", len(checks))
     figure("capture_margin_ps", codes.capture_margin(converted, waves, vdd) * 1e12)
     figure("latch_sampling_ps", offset * 1e12)
+    figure("latch_mismatches", mismatches)
+    figure("vref_min_v", np.min(vref))
+    figure("vref_max_v", np.max(vref))
     figure("ring_mv", float(np.max(np.abs(ringing))) * 1e3)
     figure("ring_error_lsb", max(ring))
     figure("d_setup_ps", setup * 1e12)
@@ -165,26 +161,31 @@ def time_constant(time, value, moment, before, after):
 
 
 def settle(folder):
-    """Conversions 20 ns after a step up and a step down, against the steady-state code of the level stepped to."""
+    """Conversions 20 ns after a step up and a step down, against the last conversion of the level stepped to.
+
+    Each level after a step is read again by its last conversion with two
+    before it at the level, which the deck places at least 30 ns after the
+    step, where VC has settled to well under 0.1 LSB.
+    """
     waves, converted, held = run(folder, latches=False)
     time, vc = waves["time"], signal(waves, "vc")
     if len(held) != 3 or abs(held[2].value - held[0].value) > 1e-6 or held[1].value <= held[0].value:
         raise WaveError("the input must step up from one level and back down to it")
-    steady = [levels.settled(converted, level, level.end, count=1) for level in held[:2]]
+    steady = [levels.settled(converted, level, level.end, count=1) for level in held[1:]]
     if not all(steady):
-        raise WaveError("a level before a step has no conversion launched after two others whose signal edge came before the step")
+        raise WaveError("a level after a step has no conversion launched after two others whose signal edge came before its end")
     steady = [found[0] for found in steady]
     period = np.median(np.diff([item.launch for item in converted]))
     errors, taus = [], []
-    for name, before, after, reference in (("up", held[0], held[1], steady[1]), ("down", held[1], held[2], steady[0])):
+    for name, before, after, reference in (("up", held[0], held[1], steady[0]), ("down", held[1], held[2], steady[1])):
         moment = (before.end + after.start) / 2
         late = [item for item in converted if np.isfinite(item.sig) and (item.launch + item.sig) / 2 >= moment + SETTLE]
         if not late or late[0].sig >= after.end:
             raise WaveError(f"step {name}: no conversion has its signal edge mid-line 20 ns after the step and before the next one")
-        if name == "up" and late[0].index >= reference.index:
-            raise WaveError("step up: the steady-state conversion does not come after the one read 20 ns after the step")
+        if late[0].index >= reference.index:
+            raise WaveError(f"step {name}: the settled conversion does not come after the one read 20 ns after the step")
         errors.append(abs(fractional_code(late[0]) - fractional_code(reference)))
-        print(f"step {name}: conversion {late[0].index} at {fractional_code(late[0]):+.3f} against steady state {fractional_code(reference):+.3f}")
+        print(f"step {name}: conversion {late[0].index} at {fractional_code(late[0]):+.3f} against settled {fractional_code(reference):+.3f}")
         start = np.mean(vc[window(time, before.end - period, before.end)])
         end = np.mean(vc[window(time, after.end - period, after.end)])
         taus.append(time_constant(time, vc, moment, start, end))
@@ -193,16 +194,19 @@ def settle(folder):
 
 
 def offset(folder, lsb):
-    """Input at transition 16 (ideally 0), from the reading conversions of two levels, in mV."""
+    """Input at transition 16, ideally 0, from the reading conversion at zero input, in mV.
+
+    The code's own LSB is the tap spacing, so SIG's distance from tap 16 in
+    tap spacings is the offset in LSB; it is given in mV of the nominal LSB,
+    without the gain error that dnl50 measures (a few percent).
+    """
     waves, converted, held = run(folder, latches=False)
-    if len(held) != 2:
-        raise WaveError(f"the offset run needs two held levels, not {len(held)}")
-    found = [fractional_code(item) for item in levels.readings(converted, held)]
-    slope = (found[1] - found[0]) / ((held[1].value - held[0].value) / lsb)
-    if slope <= 0:
-        raise WaveError("the code does not rise with the input")
-    figure("offset_mv", (held[0].value - found[0] / slope * lsb) * 1e3)
-    figure("slope_codes_per_lsb", slope)
+    if len(held) != 1:
+        raise WaveError(f"the offset run needs one held level, not {len(held)}")
+    item = levels.readings(converted, held)[0]
+    found = fractional_code(item)
+    print(f"conversion {item.index} launched at {item.launch * 1e9:.2f} ns: SIG {found:+.4f} tap spacings from tap 16")
+    figure("offset_mv", (held[0].value - found * lsb) * 1e3)
 
 
 def ramp(folder, lsb):

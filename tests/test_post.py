@@ -23,13 +23,13 @@ def supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.VDD))
 
 
-def staircase_run(folder, lsb=12.5e-3, gain=1.1, disturb=0.0, **options):
+def staircase_run(folder, lsb=12.5e-3, gain=1.1, disturb=0.0, extra=3, **options):
     """A dnl staircase in which the two conversions before each reading one and the one after are off by `disturb` LSB."""
     vins, command = synthetic.staircase(LEVELS, lsb, **options)
     for index in range(len(vins)):
         if index % 4 != 2:
             vins[index] += disturb * lsb
-    waves, _ = synthetic.run(vins, lsb=lsb, gain=gain, command=command)
+    waves, _ = synthetic.run(vins, lsb=lsb, gain=gain, command=command, extra=extra)
     synthetic.write(folder / "waves.txt", waves)
     return waves
 
@@ -44,12 +44,10 @@ def test_dnl_post_gain_known_answer(tmp_path, capsys, gain, expected):
     assert found["gain_error_pct"] == pytest.approx(expected, abs=0.05)
     assert found["missing_codes"] == 0
     assert abs(found["dnl_max_lsb"]) < 0.01 and abs(found["dnl_min_lsb"]) < 0.01
-    assert found["latch_mismatches"] == 0
-    assert found["vref_min_v"] == pytest.approx(0.6) and found["vref_max_v"] == pytest.approx(0.6)
 
 
 def test_dnl_post_reads_only_the_third_conversion_of_each_level(tmp_path, capsys):
-    staircase_run(tmp_path, lsb=3.125e-3, gain=1.0, disturb=3.0)
+    staircase_run(tmp_path, lsb=3.125e-3, gain=1.0, disturb=3.0, extra=0)
     assert post.main(["dnl50", "--folder", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["gain_error_pct"] == pytest.approx(0, abs=0.05)
@@ -67,29 +65,6 @@ def test_dnl_post_fails_when_the_levels_do_not_bracket_the_end_transitions(tmp_p
     assert post.main(["dnl200", "--folder", str(tmp_path)]) == 1
 
 
-@pytest.mark.parametrize("dip_first", [True, False])
-def test_dnl_post_vref_at_the_reading_tap_edges(tmp_path, capsys, dip_first):
-    vins, command = synthetic.staircase(LEVELS, 12.5e-3)
-    readers = [synthetic.FIRST + (4 * index + 2) * synthetic.PERIOD + synthetic.TAP1 for index in (1, 9)]
-    dip, rise = readers if dip_first else readers[::-1]
-    # a dip at tap 5 of one reading conversion, a rise over taps 20 to 22 of another
-    dip += 4 * synthetic.UNIT
-    rise += 19 * synthetic.UNIT
-    vref = [(0.0, 0.6), (dip - 10e-12, 0.6), (dip, 0.55), (dip + 10e-12, 0.6),
-            (rise - 10e-12, 0.6), (rise, 0.64), (rise + 2 * synthetic.UNIT, 0.64), (rise + 2 * synthetic.UNIT + 10e-12, 0.6)]
-    vref.sort()
-    # a deeper dip between two tap edges is not a sampling moment
-    between = synthetic.FIRST + 6 * synthetic.PERIOD + synthetic.TAP1 + 7.5 * synthetic.UNIT
-    vref += [(between - 5e-12, 0.6), (between, 0.4), (between + 5e-12, 0.6)]
-    vref.sort()
-    waves, _ = synthetic.run(vins, lsb=12.5e-3, gain=1.1, command=command, vref=vref)
-    synthetic.write(tmp_path / "waves.txt", waves)
-    assert post.main(["dnl200", "--folder", str(tmp_path)]) == 0
-    found = figures(capsys)
-    assert found["vref_min_v"] == pytest.approx(0.55, abs=1e-6)
-    assert found["vref_max_v"] == pytest.approx(0.64, abs=1e-6)
-
-
 def test_dnl_post_headroom_on_the_outer_levels(tmp_path, capsys):
     waves = staircase_run(tmp_path)
     time = waves["time"]
@@ -104,18 +79,6 @@ def test_dnl_post_headroom_on_the_outer_levels(tmp_path, capsys):
     assert found["vsd_inp_min_v"] == pytest.approx(0.62 - 0.3)
     assert found["vsd_tail_min_v"] == pytest.approx(1.2 - 0.75)
     assert found["vsd_inn_min_v"] == pytest.approx(0.7)
-
-
-def test_dnl_post_latch_against_arrival_bits(tmp_path, capsys):
-    waves = staircase_run(tmp_path)
-    # latch 20 reads 0 at the reading conversion of +18 LSB, where its tap came far before SIG
-    reading = synthetic.FIRST + (4 * 13 + 2) * synthetic.PERIOD
-    capture = reading + synthetic.TAP1 + 30 * synthetic.UNIT + 1e-9
-    time = waves["time"]
-    waves["t20"] = np.where((time > capture - 0.5e-9) & (time < capture + 0.5e-9), 0.0, waves["t20"])
-    synthetic.write(tmp_path / "waves.txt", waves)
-    assert post.main(["dnl200", "--folder", str(tmp_path)]) == 0
-    assert figures(capsys)["latch_mismatches"] == 1
 
 
 @pytest.mark.parametrize("case", ["garbled_row.txt", "missing_column.txt", "no_time.txt"])
@@ -138,9 +101,9 @@ def test_post_fails_without_the_supply(tmp_path, monkeypatch):
 
 # settle50 and settle200
 
-def settle_run(folder, up_error, down_error, tau=3e-9, lsb=3.125e-3, full=16):
+def settle_run(folder, up_error, down_error, tau=3e-9, lsb=3.125e-3, full=16, first_off=0.0):
     """Steps at 37.5 ns and 98.5 ns; conversions 5 and 12 are the first with their edge mid-line 20 ns after them."""
-    vins = [-full * lsb] * 4 + [full * lsb] * 7 + [-full * lsb] * 5
+    vins = [(-full + first_off) * lsb] * 4 + [full * lsb] * 7 + [-full * lsb] * 5
     vins[5] = (full - up_error) * lsb
     vins[12] = (-full + down_error) * lsb
     command = [(0, -full * lsb), (37e-9, -full * lsb), (38e-9, full * lsb), (98e-9, full * lsb), (99e-9, -full * lsb)]
@@ -155,6 +118,12 @@ def test_settle_post_reports_the_worse_direction(tmp_path, capsys, up, down):
     found = figures(capsys)
     assert found["error_lsb"] == pytest.approx(0.7, abs=0.01)
     assert found["tau_vc_ns"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_settle_post_ignores_the_level_before_the_first_step(tmp_path, capsys):
+    settle_run(tmp_path, 0.3, 0.2, first_off=3.0)
+    assert post.main(["settle50", "--folder", str(tmp_path)]) == 0
+    assert figures(capsys)["error_lsb"] == pytest.approx(0.3, abs=0.01)
 
 
 def test_settle_post_error_has_no_sign(tmp_path, capsys):
@@ -179,34 +148,33 @@ def test_settle_post_fails_on_a_garbled_file(tmp_path):
 
 # offset
 
-def offset_run(folder, shift, gain, first_off=0.0):
+def offset_run(folder, shift, gain, first_off=0.0, levels=1):
     lsb = 3.125e-3
-    vins = [0.0] * 4 + [4 * lsb] * 4
+    vins = [0.0] * 5
     vins[0] += first_off * lsb
     vins[1] += first_off * lsb
-    waves, _ = synthetic.run(vins, lsb=lsb, gain=gain, sig_shift=shift,
-                             command=[(0, 0.0), (38.5e-9, 0.0), (39.5e-9, 4 * lsb)])
+    command = [(0, 0.0)] if levels == 1 else [(0, 0.0), (38.5e-9, 0.0), (39.5e-9, 4 * lsb)]
+    waves, _ = synthetic.run(vins, lsb=lsb, gain=gain, sig_shift=shift, command=command, extra=0)
     synthetic.write(folder / "waves.txt", waves)
 
 
-@pytest.mark.parametrize("shift, gain, expected", [(50e-12, 1.0, -1.5625), (-50e-12, 1.0, 1.5625), (50e-12, 2.0, -0.78125)])
+# SIG 50 ps (half a tap spacing) late reads as -0.5 LSB of the nominal 3.125 mV, whatever the gain.
+@pytest.mark.parametrize("shift, gain, expected", [(50e-12, 1.0, -1.5625), (-50e-12, 1.0, 1.5625), (50e-12, 2.0, -1.5625),
+                                                   (100e-12, 1.0, -3.125)])
 def test_offset_post_known_answers(tmp_path, capsys, shift, gain, expected):
     offset_run(tmp_path, shift, gain)
     assert post.main(["offset", "--folder", str(tmp_path)]) == 0
-    found = figures(capsys)
-    assert found["offset_mv"] == pytest.approx(expected, abs=0.01)
-    assert found["slope_codes_per_lsb"] == pytest.approx(gain, abs=1e-3)
+    assert figures(capsys)["offset_mv"] == pytest.approx(expected, abs=0.01)
 
 
-def test_offset_post_ignores_the_first_conversions_after_the_operating_point(tmp_path, capsys):
+def test_offset_post_reads_the_last_conversion_not_the_first(tmp_path, capsys):
     offset_run(tmp_path, 50e-12, 1.0, first_off=2.0)
     assert post.main(["offset", "--folder", str(tmp_path)]) == 0
     assert figures(capsys)["offset_mv"] == pytest.approx(-1.5625, abs=0.01)
 
 
-def test_offset_post_needs_two_levels(tmp_path):
-    waves, _ = synthetic.run([0.0] * 6)
-    synthetic.write(tmp_path / "waves.txt", waves)
+def test_offset_post_needs_one_level(tmp_path):
+    offset_run(tmp_path, 0.0, 1.0, levels=2)
     assert post.main(["offset", "--folder", str(tmp_path)]) == 1
 
 
@@ -248,7 +216,7 @@ def test_ramp_post_fails_on_a_steep_ramp(tmp_path):
 
 # func
 
-def func_run(folder, ring_deviations=(0.0, 0.0), range_deviations=((), ()), dclk_copy=False, late_changes=None):
+def func_run(folder, ring_deviations=(0.0, 0.0), range_deviations=((), ()), dclk_copy=False, late_changes=None, vref=None):
     """Held input with a burst at 0, RNG edges around a step to +25 mV, and a second burst after the last edge.
 
     ring_deviations: LSB added to a conversion after each burst. range_deviations:
@@ -268,7 +236,7 @@ def func_run(folder, ring_deviations=(0.0, 0.0), range_deviations=((), ()), dclk
         for index, deviation in enumerate(deviations):
             vins[first + index] += deviation * lsb
     waves, _ = synthetic.run(list(vins), lsb=lsb, command=command, rng=[(0, 1), (edge1, 0), (edge2, 1)],
-                             bursts=[(burst1, 0.08), (burst2, 0.08)], dclk_copy=dclk_copy, late_changes=late_changes)
+                             bursts=[(burst1, 0.08), (burst2, 0.08)], dclk_copy=dclk_copy, late_changes=late_changes, vref=vref)
     synthetic.write(folder / "waves.txt", waves)
     return waves
 
@@ -315,6 +283,51 @@ def test_func_post_d_hold_of_a_dclk_copy(tmp_path, capsys):
     found = figures(capsys)
     assert found["d_hold_ps"] == pytest.approx(100, abs=2)
     assert found["d_setup_ps"] == pytest.approx(9900, abs=2)
+
+
+def test_func_post_latch_against_arrival_bits(tmp_path, capsys):
+    func_run(tmp_path)
+    assert post.main(["func", "--folder", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["latch_mismatches"] == 0
+    assert found["vref_min_v"] == pytest.approx(0.6) and found["vref_max_v"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("dip_first", [True, False])
+def test_func_post_vref_at_the_tap_edges(tmp_path, capsys, dip_first):
+    edges = [synthetic.FIRST + index * synthetic.PERIOD + synthetic.TAP1 for index in (12, 25)]
+    dip, rise = edges if dip_first else edges[::-1]
+    # a dip at tap 5 of one conversion, a rise over taps 20 to 22 of another
+    dip += 4 * synthetic.UNIT
+    rise += 19 * synthetic.UNIT
+    vref = [(0.0, 0.6), (dip - 10e-12, 0.6), (dip, 0.55), (dip + 10e-12, 0.6),
+            (rise - 10e-12, 0.6), (rise, 0.64), (rise + 2 * synthetic.UNIT, 0.64), (rise + 2 * synthetic.UNIT + 10e-12, 0.6)]
+    # a deeper dip between two tap edges is not a sampling moment
+    between = synthetic.FIRST + 15 * synthetic.PERIOD + synthetic.TAP1 + 7.5 * synthetic.UNIT
+    vref += [(between - 5e-12, 0.6), (between, 0.4), (between + 5e-12, 0.6)]
+    vref.sort()
+    func_run(tmp_path, vref=vref)
+    assert post.main(["func", "--folder", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["vref_min_v"] == pytest.approx(0.55, abs=1e-6)
+    assert found["vref_max_v"] == pytest.approx(0.64, abs=1e-6)
+
+
+def test_func_post_counts_a_late_latch(tmp_path, capsys):
+    waves = func_run(tmp_path)
+    skew = np.zeros(31)
+    # latch 20 samples 500 ps late, after SIG at +8 LSB has risen 400 ps after its tap; the
+    # sampling offset comes from taps within two units of SIG, so this latch does not move it
+    skew[19] = 5 * synthetic.UNIT
+    lsb = 3.125e-3
+    starts = synthetic.launches(40)
+    scale = np.where((starts > 93.5e-9) & (starts < 193.5e-9), 0.25, 1.0)
+    vins = list(np.where(starts > 164e-9, 0.025, 0.0) * scale)
+    waves, _ = synthetic.run(vins, lsb=lsb, command=[(0, 0.0), (163.5e-9, 0.0), (164.5e-9, 0.025)],
+                             rng=[(0, 1), (93.5e-9, 0), (193.5e-9, 1)], bursts=[(45e-9, 0.08), (285e-9, 0.08)], latch_skew=skew)
+    synthetic.write(tmp_path / "waves.txt", waves)
+    assert post.main(["func", "--folder", str(tmp_path)]) == 0
+    assert figures(capsys)["latch_mismatches"] > 0
 
 
 def test_func_post_fails_without_a_burst(tmp_path):

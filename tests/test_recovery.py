@@ -35,12 +35,14 @@ def test_held_levels_end_where_a_slow_ramp_starts():
     assert found[0].end == pytest.approx(50e-9, abs=0.2e-9)
 
 
-def test_reading_conversion_is_the_third_at_its_level():
+def test_reading_conversion_is_the_last_with_two_before_it_at_its_level():
+    # The first level changes while conversion 3 is in the line; the second
+    # holds to the end of the run, so its last conversion reads it.
     vins, command = synthetic.staircase([-3, 5], LSB)
     waves, _ = synthetic.run(vins, command=command)
     items = converted(waves)
     held = levels.held(waves["time"], waves["vcmd"])
-    assert [item.index for item in levels.readings(items, held)] == [2, 6]
+    assert [item.index for item in levels.readings(items, held)] == [2, 7]
 
 
 def test_level_that_changes_while_the_edge_is_in_the_line_has_no_reading():

@@ -1,10 +1,12 @@
-* PUNDEL in its bench: supply, clock, reference, sense resistor and pin loads
+* PUNDEL's bench: supply, clock, reference, sense resistor and pin loads
 
 * VCMD sets the input (V(INP) - V(INN) follows it at DC), RNGCMD and RSTCMD
 * are 0/1 commands for the RNG and RST_N pins, VSUPPLY is the deck's supply
 * source node so that the deck can read the converter's own current. The kit
-* buffers driving the pins run from a supply of their own.
-.subckt pundel_testbench VCMD RNGCMD RSTCMD VSUPPLY params: period=10n duty=0.5 first=5n tring=1 tring2=1
+* buffers driving the pins run from a supply of their own. The deck places
+* the converter, or the part of it that it needs, on the pins.
+.subckt pundel_environment VCMD RNGCMD RSTCMD VSUPPLY VDD INP INN RNG CLK VREF RST_N D0 D1 D2 D3 D4 DCLK
++ params: period=10n duty=0.5 first=5n tring=1 tring2=1
 
 * Supplies
 xsupply VSUPPLY VDD 0 bench_supply
@@ -30,9 +32,6 @@ xsense INP INN HOT sense_resistor
 xring INN switching_ringing tedge={tring}
 xring2 INN switching_ringing tedge={tring2}
 
-* Converter
-xdut VDD 0 INP INN RNG CLK VREF RST_N D0 D1 D2 D3 D4 DCLK pundel
-
 * Pin loads: a flip-flop input and a short wire each
 cd0 D0 0 10f
 cd1 D1 0 10f
@@ -40,4 +39,4 @@ cd2 D2 0 10f
 cd3 D3 0 10f
 cd4 D4 0 10f
 cdclk DCLK 0 10f
-.ends pundel_testbench
+.ends pundel_environment

@@ -19,9 +19,9 @@ vrange rngcmd 0 1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-let unit = 0.135n
+let unit = 0.155n
 if supply < 1.14
-  let unit = 0.21n
+  let unit = 0.24n
 end
 let tstop = first + 2*period + 101*unit
 tran $&tmax $&tstop

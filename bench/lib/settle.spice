@@ -3,9 +3,10 @@
 
 * Steps
 * The input steps up 0.35 ns before launch 2 and down 0.35 ns before launch 7.
-* Launches 4 and 9 are the first with their edge mid-line 20 ns after a
-* step, and launches 5 and 10 read the settled levels; at slow_cold the
-* edge of launch 5 at +FS leaves the line 19 ns after it.
+* The conversion whose edge is mid-line 20 ns after a step is launch 3 or 4
+* on the way up and launch 9 on the way down, and the next one, 10 ns later,
+* reads the settled level; at slow_cold the edge of launch 4 at +FS leaves the
+* line about 22 ns after it, before the step down.
 vinput vcmd 0 pwl(0 {-full} {first + 2*period - 0.35n} {-full} {first + 2*period - 0.15n} {full}
 + {first + 7*period - 0.35n} {full} {first + 7*period - 0.15n} {-full})
 .include bench/lib/core_bench.spice
@@ -24,9 +25,9 @@ vinput vcmd 0 pwl(0 {-full} {first + 2*period - 0.35n} {-full} {first + 2*period
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-let unit = 0.135n
+let unit = 0.155n
 if supply < 1.14
-  let unit = 0.21n
+  let unit = 0.24n
 end
 let tstop = first + 10*period + 101*unit
 tran $&tmax $&tstop

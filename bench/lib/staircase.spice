@@ -18,12 +18,12 @@ option numdgt=9
 
 * Levels in LSB, and a unit delay that is longer than the line's at each supply
 compose levels values (-18) (-16) (-14) (-12) (-8) (-4) 0 4 8 12 14 16 18
-let unit = 0.1n
+let unit = 0.115n
 if supply < 1.26
-  let unit = 0.135n
+  let unit = 0.155n
 end
 if supply < 1.14
-  let unit = 0.21n
+  let unit = 0.24n
 end
 
 * Schedule

@@ -18,7 +18,8 @@ doc/pundel_lines_layout.png: layout/pundel_lines.py scripts/gen_lines.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/pundel_lines.py -rd out=build/layout/pundel_lines.gds -rd png=$@
 
-# Magic's extraction, with the varactors given their drawn junctions (see the script)
+# Magic's own extraction, with the corrected copy left out of the configuration,
+# then the varactors given their drawn junctions (see the script)
 build/extracted/pundel_lines_corrected.spice: build/layout/pundel_lines.gds ip/pundel_lines.spice scripts/correct_extraction.py
-	$(SIGNOFF) extract signoff/pundel_lines.toml pundel_lines
+	$(SIGNOFF) extract -D corrected= signoff/pundel_lines.toml pundel_lines
 	$(PYTHON) scripts/correct_extraction.py build/extracted/pundel_lines.spice $@

@@ -55,7 +55,7 @@ Run the tests (pytest on the measurement code, the encoder and the line generato
 
 `make test` needs the project's sign-off tool, `signoff`, on the PATH, as well as ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog 13, Yosys, KLayout and Python 3 with NumPy and pytest. `.ci/run` installs what is missing and runs `make test` from a clean build. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints.
 
-Other targets: `make unitdelay` (the line unit's delay against VC at three corners), `make vddsweep` (gain error at 1.08, 1.2 and 1.32 V at typical), `make duty` (func at 45 % and 55 % clock duty at the three corners), `make stepcheck BENCH=... STEP=...` (a deck's largest step against a 5 ps run), `make lines` (rewrites `ip/pundel_lines.spice` from `scripts/gen_lines.py`), `make layout` (the line array's GDS) and `make layout-png` (its picture in `doc/`).
+Other targets: `make unitdelay` (the line unit's delay against VC at three corners), `make vddsweep` (gain error at 1.08, 1.2 and 1.32 V at typical), `make duty` (func at 45 % and 55 % clock duty at the three corners), `make stepcheck BENCH=... STEP=...` (a deck's largest step against a 5 ps run), `make lines` (rewrites `ip/pundel_lines.spice` from `scripts/gen_lines.py`), `make layout` (the line array's GDS and extracted netlist) and `make layout-png` (its picture in `doc/`).
 
 ## Design
 
@@ -156,24 +156,32 @@ The supply term stays within ±4.6 % of the gain at 1.2 V, inside the 8 % that t
 
 ### Line array layout
 
-The two lines are drawn as one array by `layout/pundel_lines.py`, a KLayout script that places the kit's own nmos, pmos, ntap1 and ptap1 PCells and wires them with straight stubs and buses. It reads the array plan and every device size from `scripts/gen_lines.py` each time it runs, so the drawing follows the generator. `make layout` writes `build/layout/pundel_lines.gds`, and `make layout-png` redraws the picture below.
+The two lines are drawn as one array by `layout/pundel_lines.py`, a KLayout script that places the kit's own nmos, pmos, ntap1 and ptap1 PCells and wires them with straight stubs and buses. It reads the array plan and every device size from `scripts/gen_lines.py` each time it runs, so the drawing follows the generator. `make layout` writes `build/layout/pundel_lines.gds` and the extracted netlist that the bench simulates (Magic's, with the varactors' drawn junctions), and `make layout-png` redraws the picture below.
 
 ![Both rows of the line array around TAP1](doc/pundel_lines_layout.png)
 
-Column k holds signal unit k in the lower row and reference unit k in the upper row, in the same orientation. Each unit is laid out like a standard cell: n1 and p1 share a gate, the NMOS varactor sits below the PMOS varactor, then n2 and p2, and Y runs on to the next column's input on Metal1 in the channel between the NMOS and PMOS devices. The signal row's VDD rail and the reference row's VSS rail, each over a full-length well or substrate tie, lie between the two rows as a shield. VC and VCN run on Metal3 over the signal row, VCREF and VCNREF over the reference row, all four entering from the left with the same width. LAUNCH comes in on a Metal2 trunk left of the columns, with one Metal3 branch into unit 1 of each row. The dummies in column 0 and at the end of each row have their input and VN on VSS and their VP on VDD.
+Column k holds signal unit k in the lower row and reference unit k in the upper row, in the same orientation. Each unit has three device columns: n1 and p1 on one gate, the NMOS varactor under the PMOS varactor, then n2 and p2. The delay is set by the charge on M and Y, and they swing in opposite directions, so any wire capacitance between them counts twice. The drawing therefore keeps the two nodes apart. M runs from p1 to the PMOS varactor along the bottom of the PMOS, then on the upper channel track to n2's gate. Y leaves n2 and p2 on the lower channel track towards the next unit's input, and reaches the NMOS varactor on Metal2 across the top of the NMOS. The gate contacts of n1 and n2 sit back from their poly, away from the drain strap on the other side of the gate. Magic finds this wiring on one unit:
 
-The taps hang on the outer side of each row, with their PMOS outwards. The signal taps share the signal row's VSS rail, and the reference taps have a VSS rail of their own. Each tap output leaves on Metal2 to the outer edge, where TAP1 to TAP31, CLR and DONE are labelled at the top and SEND at the bottom. Metal2 straps at both ends join the seven supply rails.
+| Node | Wiring | To the other node | To VDD and the n-well | To VSS and the substrate | To its bias |
+|---|---|---|---|---|---|
+| M | 1.08 fF | 0.14 fF | 0.42 fF | 0.26 fF | 0.13 fF (VC) |
+| Y, no tap | 1.19 fF | 0.14 fF | 0.31 fF | 0.50 fF | 0.13 fF (VCN) |
+| Y with a reference tap | 1.97 fF | 0.14 fF | 0.73 fF | 0.61 fF | 0.13 fF (VCN) |
+
+The signal row's VDD rail and the reference row's VSS rail, each over a full-length well or substrate tie, lie between the two rows as a shield. VC and VCN run on Metal3 over the signal row, VCREF and VCNREF over the reference row, all four entering from the left with the same width. LAUNCH comes in on a Metal2 trunk left of the columns, with one Metal3 branch into unit 1 of each row. The dummies in column 0 and at the end of each row have their input and VN on VSS and their VP on VDD.
+
+The taps hang on the outer side of each row, and each tap row is mirrored onto the rail it shares with its unit row. The signal taps sit on the signal row's VSS rail with their NMOS towards it, and the reference taps sit on the reference row's VDD rail with their PMOS towards it. A tap's NMOS and PMOS bands are equally tall, so the Metal2 from Y to a tap input is about as long in both rows (4.1 um and 4.4 um) and the two lines stay matched where they are tapped. Y is taken from its pad nearest the tap, over the NMOS varactor in the signal row and at the top of p2 in the reference row. Each tap output leaves on Metal2 to the outer edge, where TAP1 to TAP31, CLR and DONE are labelled at the top and SEND at the bottom. Metal2 straps at both ends join the six supply rails.
 
 `signoff run signoff/pundel_lines.toml` checks the array alone, with its own bench (`bench/tapspacing.sp`). The bench launches one edge into both rows, biased alike at VC = VCREF = 0.35 V and VCN = VCNREF = 0.55 V, with 8 fF on every tap output, and measures the spacing of TAP1 to TAP31 on the extracted array.
 
 | Figure | Value |
 |---|---|
-| Size | 425.8 um × 25.6 um (10,918 um²), 93 columns at a pitch of 4.50 um |
+| Size | 470.8 um × 23.6 um (11,125 um²), 103 columns at a pitch of 4.50 um |
 | DRC, the kit's KLayout deck | 0 errors |
-| LVS, Magic and netgen | 1,166 devices and 41 ports match, varactors included |
-| Wiring capacitance extracted by Magic | 818 fF |
-| Mean tap spacing, typ, slow_cold, fast_hot | 157 ps, 237 ps, 121 ps |
-| Tap spacing spread (largest less smallest, of the mean), typ, slow_cold, fast_hot | 0.35 %, 0.18 %, 0.38 % (limit 5 %) |
+| LVS, Magic and netgen | 1,286 devices and 41 ports match, varactors included |
+| Wiring capacitance extracted by Magic | 772 fF |
+| Mean tap spacing, typ, slow_cold, fast_hot | 132.6 ps, 196.0 ps, 104.8 ps |
+| Tap spacing spread (largest less smallest, of the mean), typ, slow_cold, fast_hot | 0.78 %, 0.27 %, 1.52 % (limit 5 %) |
 
 A planted fault swaps the labels of TAP7 and TAP8, which LVS must catch.
 

@@ -1,4 +1,4 @@
-* PUNDEL whole circuit at 100 MS/s: output codes, recovery from ringing and range changes, output timing
+* PUNDEL whole circuit at 100 MS/s: output codes on both ranges, overrange, output timing
 .include bench/lib/supply.spice
 .include bench/lib/sense.spice
 .include bench/lib/testbench.spice
@@ -9,18 +9,17 @@
 
 * Input and range
 * Clock edges come at 5 ns + k 10 ns, and every change comes 0.5 ns before
-* one. In order: a burst at 0 on +-50 mV after 60 ns of held input, +8 LSB
-* and a burst there after 60 ns, RNG to +-200 mV and back on held inputs
-* with +24 LSB of overrange between, -200 mV and +200 mV on +-50 mV (codes
-* 0 and 31), and a ramp of 0.5 LSB a conversion across transition 16. Every
-* hold lasts until the edges of the conversions that read it have left the
-* line at slow_cold, and holds that are checked as settled last 30 ns.
-vinput vcmd 0 pwl(0 0 104.5n 0 105n {8*lsb} 264.5n {8*lsb} 265n 0.3 284.5n 0.3 285n {8*lsb} 364.5n {8*lsb}
-+ 365n -0.2 394.5n -0.2 395n 0.2 424.5n 0.2 425n {-0.5*lsb} 434.5n {-0.5*lsb} 435n 0 444.5n 0 445n {0.5*lsb})
-vrange rngcmd 0 pwl(0 1 204.5n 1 204.6n 0 304.5n 0 304.6n 1)
+* one. In order on +-50 mV: zero, -200 mV and +200 mV (codes 0 and 31, then
+* a step from 0 to 31); RNG to +-200 mV at +25 mV, then +300 mV there; RNG
+* back to +-50 mV at zero, and a ramp of 0.5 LSB a conversion across
+* transition 16. Each level lasts 30 ns, so that its last conversion is
+* checked as settled.
+vinput vcmd 0 pwl(0 0 44.5n 0 45n -0.2 74.5n -0.2 75n 0.2 104.5n 0.2 105n 0.025 144.5n 0.025 145n 0.3 174.5n 0.3
++ 175n 0 214.5n 0 215n {-0.5*lsb} 224.5n {-0.5*lsb} 225n 0 234.5n 0 235n {0.5*lsb})
+vrange rngcmd 0 pwl(0 1 104.6n 1 104.7n 0 174.6n 0 174.7n 1)
 vreset rstcmd 0 pwl(0 0 1n 0 1.1n 1)
 vsupply vsupply 0 {vdd}
-xtb vcmd rngcmd rstcmd vsupply vdd inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel_environment duty={duty} tring=60n tring2=165n
+xtb vcmd rngcmd rstcmd vsupply vdd inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel_environment duty={duty}
 xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 
 * A 40 ps step moves SIG against the taps by under 0.1 LSB against a 5 ps
@@ -29,7 +28,7 @@ xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 .option klu trtol=20
 .csparam duty={duty}
 .csparam tmax={tmax}
-.save v(vcmd) v(rng) v(rst_n) v(inn) v(vref) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.launch) v(xdut.capclk) v(xdut.sig)
+.save v(vcmd) v(rng) v(rst_n) v(vref) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.launch) v(xdut.capclk) v(xdut.sig)
 + v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9)
 + v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17)
 + v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25)
@@ -46,7 +45,7 @@ option numdgt=9
 echo "duty = $&duty"
 
 * Up to the capture clock of the last ramp conversion at slow_cold
-let tstop = 468n
+let tstop = 260n
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

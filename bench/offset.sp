@@ -5,7 +5,7 @@
 .include bench/lib/arrival_loads.spice
 .include ip/pundel.spice
 
-.param first=0.5n period=10n tmax=20p
+.param first=0.5n period=10n tmax=20p tring=1 tring2=1
 vinput vcmd 0 0
 vrange rngcmd 0 1
 .include bench/lib/core_bench.spice

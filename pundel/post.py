@@ -117,7 +117,22 @@ def func(folder):
         mismatches += int(np.sum((bits != item.bits) & ~ties))
         vref.append(at(time, signal(waves, "vref"), item.taps))
 
-    # Ringing bursts and range changes on a held input
+    figure("code_errors", errors)
+    figure("conversions_checked", len(checks))
+    figure("capture_margin_ps", codes.capture_margin(converted, waves, vdd) * 1e12)
+    figure("latch_sampling_ps", offset * 1e12)
+    figure("latch_mismatches", mismatches)
+    figure("vref_min_v", np.min(vref))
+    figure("vref_max_v", np.max(vref))
+    figure("d_setup_ps", setup * 1e12)
+    figure("d_hold_ps", hold * 1e12)
+
+
+def recover(folder):
+    """Ringing bursts and range changes on a held input, against the code settled before each."""
+    vdd = supply()
+    waves, converted, held = run(folder, latches=False)
+    time = waves["time"]
     ringing = signal(waves, "inn") + signal(waves, "vcmd")
     bursts = recovery.bursts(time, ringing)
     if not bursts:
@@ -132,18 +147,8 @@ def func(folder):
     recoveries = [recovery.range_recovery(converted, held, edge, events) for edge in edges]
     for edge, delay in zip(edges, recoveries):
         print(f"RNG edge at {edge * 1e9:7.2f} ns: every code valid from {delay * 1e9:.2f} ns on")
-
-    figure("code_errors", errors)
-    figure("conversions_checked", len(checks))
-    figure("capture_margin_ps", codes.capture_margin(converted, waves, vdd) * 1e12)
-    figure("latch_sampling_ps", offset * 1e12)
-    figure("latch_mismatches", mismatches)
-    figure("vref_min_v", np.min(vref))
-    figure("vref_max_v", np.max(vref))
     figure("ring_mv", float(np.max(np.abs(ringing))) * 1e3)
     figure("ring_error_lsb", max(ring))
-    figure("d_setup_ps", setup * 1e12)
-    figure("d_hold_ps", hold * 1e12)
     figure("rng_recovery_ns", max(recoveries) * 1e9)
 
 
@@ -232,12 +237,14 @@ def ramp(folder, lsb):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "settle50", "settle200", "offset", "ramp50"])
+    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "recover", "settle50", "settle200", "offset", "ramp50"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
         if args.bench == "func":
             func(args.folder)
+        elif args.bench == "recover":
+            recover(args.folder)
         elif args.bench.startswith("settle"):
             settle(args.folder)
         elif args.bench == "offset":

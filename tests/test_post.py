@@ -246,24 +246,30 @@ def test_func_post_known_answers(tmp_path, capsys):
     assert post.main(["func", "--folder", str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["code_errors"] == 0
-    assert found["ring_error_lsb"] == pytest.approx(0.6, abs=1e-6)
-    assert found["ring_mv"] == pytest.approx(80 * np.exp(-1e8 / (4 * 150e6)), rel=0.02)
-    assert found["rng_recovery_ns"] == pytest.approx((synthetic.FIRST + 22 * synthetic.PERIOD - 193.5e-9) * 1e9, abs=0.02)
     assert found["d_setup_ps"] == pytest.approx(4900, abs=2)
     assert found["d_hold_ps"] == pytest.approx(5100, abs=2)
 
 
+def test_recover_post_known_answers(tmp_path, capsys):
+    func_run(tmp_path, ring_deviations=(0.6, 0.0), range_deviations=((), (4, 2, 0.5)))
+    assert post.main(["recover", "--folder", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["ring_error_lsb"] == pytest.approx(0.6, abs=1e-6)
+    assert found["ring_mv"] == pytest.approx(80 * np.exp(-1e8 / (4 * 150e6)), rel=0.02)
+    assert found["rng_recovery_ns"] == pytest.approx((synthetic.FIRST + 22 * synthetic.PERIOD - 193.5e-9) * 1e9, abs=0.02)
+
+
 @pytest.mark.parametrize("ring", [(0.7, -0.3), (0.3, -0.7)])
-def test_func_post_worst_burst_in_both_orders(tmp_path, capsys, ring):
+def test_recover_post_worst_burst_in_both_orders(tmp_path, capsys, ring):
     func_run(tmp_path, ring_deviations=ring)
-    assert post.main(["func", "--folder", str(tmp_path)]) == 0
+    assert post.main(["recover", "--folder", str(tmp_path)]) == 0
     assert figures(capsys)["ring_error_lsb"] == pytest.approx(0.7, abs=1e-6)
 
 
 @pytest.mark.parametrize("deviations", [((3, 2, 0.5), (1.5, 0.2)), ((1.5, 0.2), (3, 2, 0.5))])
-def test_func_post_worst_range_edge_in_both_orders(tmp_path, capsys, deviations):
+def test_recover_post_worst_range_edge_in_both_orders(tmp_path, capsys, deviations):
     func_run(tmp_path, range_deviations=deviations)
-    assert post.main(["func", "--folder", str(tmp_path)]) == 0
+    assert post.main(["recover", "--folder", str(tmp_path)]) == 0
     assert figures(capsys)["rng_recovery_ns"] == pytest.approx(27.5, abs=0.02)
 
 
@@ -330,8 +336,8 @@ def test_func_post_counts_a_late_latch(tmp_path, capsys):
     assert figures(capsys)["latch_mismatches"] > 0
 
 
-def test_func_post_fails_without_a_burst(tmp_path):
+def test_recover_post_fails_without_a_burst(tmp_path):
     waves = func_run(tmp_path)
     waves["inn"] = -waves["vcmd"]
     synthetic.write(tmp_path / "waves.txt", waves)
-    assert post.main(["func", "--folder", str(tmp_path)]) == 1
+    assert post.main(["recover", "--folder", str(tmp_path)]) == 1

@@ -1,7 +1,7 @@
 * Staircase of held input levels through the converter up to its comparators, for dnl50 and dnl200
 * The deck sets lsb and rng (1 for +-50 mV, 0 for +-200 mV).
 
-.param first=0.5n period=10n tmax=20p
+.param first=0.5n period=10n tmax=20p tring=1 tring2=1
 vinput vcmd 0 pwl(0 0 1n 0)
 vrange rngcmd 0 {rng}
 .include bench/lib/core_bench.spice

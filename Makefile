@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= typ
 
-.PHONY: all lines main test pytest signoff unitdelay vddsweep duty stepcheck clean clean-build
+.PHONY: all lines main test pytest signoff unitdelay vddsweep duty stepcheck crossed clean clean-build
 all: encoder
 
 include mk/encoder.mk
@@ -54,6 +54,12 @@ stepcheck: encoder
 	test -n "$(BENCH)" -a -n "$(STEP)" || { echo "set BENCH and STEP" >&2; exit 1; }
 	$(SIGNOFF) sim signoff/pundel.toml $(BENCH) --corner typ --at tmax=5p,$(STEP) -j 2 --out $(STEP_RUNS)
 	$(PYTHON) -m pundel.stepcheck $(BENCH) $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_5p $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_$(STEP)
+
+# Crossed corners, each block's shortest bench (never in CI); the results are recorded in the README
+CROSSED = slow_hot,typ_hot_low,fast_hot_low,fast_cold_low,slow_cold_rbcs,fast_hot_rwcs,sf,fs
+crossed: encoder layout
+	$(SIGNOFF) sim signoff/crossed/pundel.toml startup loop frontend latch settle50 --corner $(CROSSED) --out build/crossed/pundel
+	$(SIGNOFF) sim signoff/crossed/pundel_lines.toml tapspacing --corner $(CROSSED) --out build/crossed/pundel_lines
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 .include bench/lib/encoder_rtl.spice
 .include ip/pundel.spice
 
-.param duty=0.5 tmax=40p lsb=3.125m
+.param duty=0.5 tmax=39.7p lsb=3.125m
 
 * Input and range
 * Clock edges come at 5 ns + k 10 ns, and every change comes 0.5 ns before

@@ -5,7 +5,7 @@
 .include bench/lib/arrival_loads.spice
 .include ip/pundel.spice
 
-.param first=0.5n period=10n tmax=20p tring=1 tring2=1
+.param first=0.5n period=10n tmax=19.7p tring=1 tring2=1
 vinput vcmd 0 0
 vrange rngcmd 0 1
 .include bench/lib/core_bench.spice
@@ -19,9 +19,9 @@ vrange rngcmd 0 1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-let unit = 0.155n
+let unit = 0.135n
 if supply < 1.14
-  let unit = 0.24n
+  let unit = 0.2n
 end
 let tstop = first + 2*period + 101*unit
 tran $&tmax $&tstop

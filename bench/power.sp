@@ -17,7 +17,7 @@ xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 .save i(vsupply)
 
 * Average over two clock periods after three conversions
-.tran 40p 55n
+.tran 39.7p 55n
 .meas tran supply_current avg i(vsupply) from=35n to=55n
 .meas tran power_mw param='-supply_current*vdd*1000'
 .end

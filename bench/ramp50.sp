@@ -5,7 +5,7 @@
 .include bench/lib/encoder_load.spice
 .include ip/pundel.spice
 
-.param lsb=3.125m tmax=40p
+.param lsb=3.125m tmax=39.7p
 
 * Ramps
 * 0.5 LSB a conversion from -17 to -8.5 LSB and from +8.5 to +17 LSB, which

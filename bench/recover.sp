@@ -5,7 +5,7 @@
 .include bench/lib/arrival_loads.spice
 .include ip/pundel.spice
 
-.param first=5n period=10n tmax=40p lsb=3.125m tring=60n tring2=240n
+.param first=5n period=10n tmax=39.7p lsb=3.125m tring=60n tring2=240n
 
 * Input, range and bursts
 * Clock edges come at 5 ns + k 10 ns, and every change comes 0.5 ns before

@@ -5,7 +5,7 @@
 .include bench/lib/arrival_loads.spice
 .include ip/pundel.spice
 
-.param full=0.2 first=0.5n period=10n tmax=40p tring=1 tring2=1
+.param full=0.2 first=0.5n period=10n tmax=39.7p tring=1 tring2=1
 vrange rngcmd 0 0
 .include bench/lib/settle.spice
 .end

@@ -25,9 +25,9 @@ vinput vcmd 0 pwl(0 {-full} {first + 2*period - 0.35n} {-full} {first + 2*period
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-let unit = 0.155n
+let unit = 0.135n
 if supply < 1.14
-  let unit = 0.24n
+  let unit = 0.2n
 end
 let tstop = first + 10*period + 101*unit
 tran $&tmax $&tstop

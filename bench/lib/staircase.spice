@@ -1,7 +1,7 @@
 * Staircase of held input levels through the converter up to its comparators, for dnl50 and dnl200
 * The deck sets lsb and rng (1 for +-50 mV, 0 for +-200 mV).
 
-.param first=0.5n period=10n tmax=20p tring=1 tring2=1
+.param first=0.5n period=10n tmax=19.7p tring=1 tring2=1
 vinput vcmd 0 pwl(0 0 1n 0)
 vrange rngcmd 0 {rng}
 .include bench/lib/core_bench.spice
@@ -18,12 +18,12 @@ option numdgt=9
 
 * Levels in LSB, and a unit delay that is longer than the line's at each supply
 compose levels values (-18) (-16) (-14) (-12) (-8) (-4) 0 4 8 12 14 16 18
-let unit = 0.115n
+let unit = 0.107n
 if supply < 1.26
-  let unit = 0.155n
+  let unit = 0.135n
 end
 if supply < 1.14
-  let unit = 0.24n
+  let unit = 0.2n
 end
 
 * Schedule

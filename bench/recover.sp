@@ -5,17 +5,19 @@
 .include bench/lib/arrival_loads.spice
 .include ip/pundel.spice
 
-.param first=5n period=10n tmax=39.7p lsb=3.125m tring=60n tring2=240n
+.param first=5n period=10n tmax=39.7p lsb=3.125m tring=90n tring2=270n
 
 * Input, range and bursts
 * Clock edges come at 5 ns + k 10 ns, and every change comes 0.5 ns before
-* one. A burst at zero on +-50 mV after 60 ns of held input; RNG to +-200 mV
-* and, once the input has moved to +8 LSB of +-50 mV, back to +-50 mV; a
-* burst there 65 ns after the RNG edge and 75 ns after the input step. Each
+* one. A burst at zero on +-50 mV after 90 ns of held input, long enough for
+* the two conversions before it to have settled from the operating point; RNG
+* to +-200 mV and, once the input has moved to +8 LSB of +-50 mV, back to
+* +-50 mV; a burst there 65 ns after the RNG edge and 75 ns after the input
+* step. Each
 * hold lasts until the edges of the conversions that read it have left the
 * line at slow_cold.
-vinput vcmd 0 pwl(0 0 164.5n 0 165n {8*lsb})
-vrange rngcmd 0 pwl(0 1 104.6n 1 104.7n 0 174.6n 0 174.7n 1)
+vinput vcmd 0 pwl(0 0 194.5n 0 195n {8*lsb})
+vrange rngcmd 0 pwl(0 1 134.6n 1 134.7n 0 204.6n 0 204.7n 1)
 .include bench/lib/core_bench.spice
 
 * A 40 ps step moves SIG against the taps by under 0.1 LSB against a 5 ps
@@ -31,7 +33,7 @@ vrange rngcmd 0 pwl(0 1 104.6n 1 104.7n 0 174.6n 0 174.7n 1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-let tstop = 300n
+let tstop = 330n
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

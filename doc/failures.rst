@@ -183,3 +183,82 @@ Measures of the control block could not read vdd
    ``meas ... when v(x)='vdd/2'`` fails inside a .control block, where the
    deck's parameters are unknown. The benches now write their waveforms and
    every figure is computed by the Python measurement code.
+
+Second cut
+----------
+
+Gain that followed the corners
+   With VC referred to VSS and VCN to VDD, the varactors' windows sat in
+   different parts of their curves at each corner, and the line's change of
+   delay over the swing was 0.40, 0.47 and 0.32 of its delay at typical,
+   slow_cold and fast_hot (unit chains with ideal biases). Each bias now hangs
+   from a diode of its varactor's type and length, which brings the three to
+   within 5 % of each other.
+
+Zero-input bias set by a difference of currents
+   The first threshold-referred front end set VC and VCN at zero input with a
+   fixed current less the mirrored fold current. Both move with the corner,
+   and their difference moved the windows by 0.3 V. The zero-input currents
+   are now copies of the replica's own fold current, which the steal line
+   holds within 10 % over the corners.
+
+PMOS diode off at -FS
+   With the current through xrp crossing zero below zero input, the diode
+   under VC turned off at -FS and VC jumped by 0.4 V. xls keeps a standing
+   current in it.
+
+Line bow of about 1 LSB
+   Both varactors add delay faster as they invert further, so the line alone
+   bows by about +1 LSB over the range at every corner, which would give an
+   hd2 of 0.45 LSB. The triode devices xcp and xcn across the bias resistors
+   conduct more towards +FS and bend VC and VCN the other way, which brings
+   the bow to about 0.1 LSB on unit chains.
+
+Replica mirrors with other fingers
+   A half-width replica device with fingers of half the width gave VCNREF
+   20 mV below VCN at zero input, because this kit's MOS model gives a
+   10 um finger and a 37.5 um finger different thresholds. Every replica
+   device now has the fingers of the device it copies, and no finger is wider
+   than 10 um.
+
+Quarter-scale replica on a half-scale degeneration
+   Scaling the replica's pair and fold to a quarter to save 0.3 mW left its
+   degeneration at half scale, and the pair's systematic imbalance put 6 mV
+   between VC and VCREF. The replica's degeneration and switch are now at a
+   quarter too.
+
+Skewed inverters against the reset edge
+   Skewing both inverters for the launched edge made the unit 30 % faster,
+   but the reset edge then took up to 166 ps a unit longer at slow_cold, which
+   over 100 units eats the 4.5 ns low time at 55 % duty. The skew is now
+   limited so that the reset edge stays within 15 ps a unit of the launched
+   one.
+
+Clear pulse before tap 31 at slow_cold
+   On the drawn array the unit takes about 0.2 ns at slow_cold, and CLR at 30
+   units before the signal end came 0.8 ns before the previous conversion's
+   tap 31, which would clear SIG while the top latches were still sampling.
+   CLR now comes 24 units before the signal end.
+
+Varactor junctions in Magic's netlist
+   Magic gives a MOS whose source and drain are one net its net's whole
+   diffusion, with the area under the gate, as its source junction: 1.55 um2
+   and 17.5 um of edge for a 1.6 um varactor drawn with two 0.54 um2
+   diffusions. The line unit came out 27 % slower than the schematic, 13 % of
+   it from this alone. The kit's KLayout extraction gives the drawn values, so
+   the project's extracted netlist is Magic's with these junctions as drawn
+   (``scripts/correct_extraction.py``), and the item stands in
+   ``signoff/pending``.
+
+Wiring on the line nodes
+   The first drawing of the unit ran M and Y on adjacent tracks with 0.67 fF
+   between them, which counts twice since they swing in opposite directions.
+   M and Y now lie on opposite sides of the unit and the tap wires are
+   shorter, which brings the tap spacing at typical from 147 ps to 133 ps
+   against 130 ps on the schematic.
+
+Runs stopped on a 1e-23 s step
+   With a largest step of 20 ps or 40 ps, a long run could reach a clock or
+   input edge within a rounding error, and ngspice stopped with 'timestep too
+   small' at a step of 2.5e-23 s (at 145.5 ns in a slow_cold staircase). The
+   largest steps are now 19.7 ps and 39.7 ps, off the edges' 10 ps grid.

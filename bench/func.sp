@@ -13,10 +13,12 @@
 * a step from 0 to 31); RNG to +-200 mV at +25 mV, then +300 mV there; RNG
 * back to +-50 mV at zero, and a ramp of 0.5 LSB a conversion across
 * transition 16. Each level lasts 30 ns, so that its last conversion is
-* checked as settled.
-vinput vcmd 0 pwl(0 0 44.5n 0 45n -0.2 74.5n -0.2 75n 0.2 104.5n 0.2 105n 0.025 144.5n 0.025 145n 0.3 174.5n 0.3
-+ 175n 0 214.5n 0 215n {-0.5*lsb} 224.5n {-0.5*lsb} 225n 0 234.5n 0 235n {0.5*lsb})
-vrange rngcmd 0 pwl(0 1 104.6n 1 104.7n 0 174.6n 0 174.7n 1)
+* checked as settled. The first level holds zero for 65 ns: the conversions
+* of the first 50 ns after the operating point are a warm-up, held only to
+* their own arrival times (pundel/codes.py).
+vinput vcmd 0 pwl(0 0 64.5n 0 65n -0.2 94.5n -0.2 95n 0.2 124.5n 0.2 125n 0.025 164.5n 0.025 165n 0.3 194.5n 0.3
++ 195n 0 234.5n 0 235n {-0.5*lsb} 244.5n {-0.5*lsb} 245n 0 254.5n 0 255n {0.5*lsb})
+vrange rngcmd 0 pwl(0 1 124.6n 1 124.7n 0 194.6n 0 194.7n 1)
 vreset rstcmd 0 pwl(0 0 1n 0 1.1n 1)
 vsupply vsupply 0 {vdd}
 xtb vcmd rngcmd rstcmd vsupply vdd inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel_environment duty={duty}
@@ -45,7 +47,7 @@ option numdgt=9
 echo "duty = $&duty"
 
 * Up to the capture clock of the last ramp conversion at slow_cold
-let tstop = 260n
+let tstop = 280n
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

@@ -8,6 +8,11 @@ from .conversion import TAPS, code_range, offset_pairs, predicted_bits, sampling
 from .waves import WaveError, at, crossings, signal
 
 SETTLE = 20e-9
+# The operating point is not a steady state: once the lines run, their kicks
+# move VC against VCREF for some tens of ns (3 LSB low 40 ns after it at
+# slow_cold in the second cut's func run), so conversions whose middle comes
+# in the first 50 ns are held only to their own arrival times.
+WARMUP = 50e-9
 
 
 @dataclasses.dataclass
@@ -33,8 +38,9 @@ def range_lsb(rng_level, vdd):
 
 
 def settled(time, command, rng, moment, lsb, vdd):
-    """Whether the input has moved by at most 1 LSB, and RNG not at all, in the last 20 ns."""
-    if moment - SETTLE < time[0]:
+    """Whether the input has moved by at most 1 LSB, and RNG not at all, in the last 20 ns,
+    and the run is past its warm-up after the operating point."""
+    if moment - SETTLE < time[0] or moment - WARMUP < time[0]:
         return False
     window = (time >= moment - SETTLE) & (time <= moment)
     levels = at(time, command, np.array([moment - SETTLE, moment]))

@@ -219,3 +219,14 @@ def test_missing_signal_fails():
     del waves["tap7"]
     with pytest.raises(WaveError):
         conversion.conversions(waves, synthetic.VDD, 0.6)
+
+
+def test_warm_up_after_the_operating_point_is_not_settled():
+    time = np.linspace(0, 100e-9, 1001)
+    command = np.zeros_like(time)
+    rng = np.full_like(time, synthetic.VDD)
+    assert not codes.settled(time, command, rng, 49e-9, 3.125e-3, synthetic.VDD)
+    assert codes.settled(time, command, rng, 51e-9, 3.125e-3, synthetic.VDD)
+    step = np.where(time > 55e-9, 10e-3, 0.0)
+    assert not codes.settled(time, step, rng, 65e-9, 3.125e-3, synthetic.VDD)
+    assert codes.settled(time, step, rng, 76e-9, 3.125e-3, synthetic.VDD)

@@ -1,4 +1,4 @@
-* PUNDEL static transfer on the +-50 mV range, read in steady state from a staircase of thirteen levels
+* PUNDEL static transfer on the +-50 mV range, read in steady state from a staircase of fifteen levels
 .include bench/lib/supply.spice
 .include bench/lib/sense.spice
 .include bench/lib/testbench.spice

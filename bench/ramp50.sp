@@ -39,7 +39,7 @@ set wr_vecnames
 option numdgt=9
 
 * Up to the capture clock of the last conversion on the upper ramp at slow_cold
-let tstop = 418n
+let tstop = 420n
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

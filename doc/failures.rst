@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building the first circuit, with its cause and the fix.
-All were found in schematic simulations.
+Each failure met while building the first and second circuits, with its
+cause and the fix. All were found in simulation, of the schematic or of the
+extracted line array where an entry says so.
 
 Delay line
 ----------
@@ -238,7 +239,32 @@ Clear pulse before tap 31 at slow_cold
    On the drawn array the unit takes about 0.2 ns at slow_cold, and CLR at 30
    units before the signal end came 0.8 ns before the previous conversion's
    tap 31, which would clear SIG while the top latches were still sampling.
-   CLR now comes 24 units before the signal end.
+   CLR was moved to 24 units before the signal end.
+
+Overrange read as code 0 at slow_cold
+   With CLR moved back to 30 units before the signal end, func at slow_cold
+   read +200 mV on the +-50 mV range as code 0 in one conversion. The
+   overrange edge left the line 18.96 ns after its launch, 0.3 ns after the
+   next conversion's CLR, so SIG was set after that clear and held through
+   the next conversion's taps. CLR now comes 25 units before the signal end.
+   On 80 units this places it about 1 ns after the latest overrange edge and
+   about 1 ns before the earliest one (-200 mV) at slow_cold.
+
+Codes after the operating point
+   func at slow_cold read code 13 instead of 16 at zero input on its second
+   and third conversions. The lines' first edges pull VC and VCREF apart by
+   a few millivolts, which the front end takes about 40 ns to recover. The
+   measurement code now holds the conversions of the first 50 ns after the
+   operating point only to their own arrival times, and func holds its
+   first level for 65 ns.
+
+Ends compressed at fast_hot
+   With 74 units the transfer at fast_hot bent at both ends (0.6 code per
+   LSB beyond 14 LSB against 0.95 mid-scale) and had 1.2 LSB of offset, so
+   transition 1 lay beyond the staircase's -18 LSB and the run gave no
+   figure. The line now has 80 units, which raises the gain by 8 %, and the
+   staircase reaches +-20 LSB so that a gain error near the specification's
+   15 % is still measured.
 
 Varactor junctions in Magic's netlist
    Magic gives a MOS whose source and drain are one net its net's whole

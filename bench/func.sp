@@ -12,13 +12,14 @@
 * one. In order on +-50 mV: zero, -200 mV and +200 mV (codes 0 and 31, then
 * a step from 0 to 31); RNG to +-200 mV at +25 mV, then +300 mV there; RNG
 * back to +-50 mV at zero, and a ramp of 0.5 LSB a conversion across
-* transition 16. Each level lasts 30 ns, so that its last conversion is
-* checked as settled. The first level holds zero for 65 ns: the conversions
+* transition 16. Each level lasts 40 ns, so that at slow_cold one conversion
+* sees 20 ns of held input before its mid-line time and none after, up to its
+* signal edge. The first level holds zero for 65 ns, because the conversions
 * of the first 50 ns after the operating point are a warm-up, held only to
 * their own arrival times (pundel/codes.py).
-vinput vcmd 0 pwl(0 0 64.5n 0 65n -0.2 94.5n -0.2 95n 0.2 124.5n 0.2 125n 0.025 164.5n 0.025 165n 0.3 194.5n 0.3
-+ 195n 0 234.5n 0 235n {-0.5*lsb} 244.5n {-0.5*lsb} 245n 0 254.5n 0 255n {0.5*lsb})
-vrange rngcmd 0 pwl(0 1 124.6n 1 124.7n 0 194.6n 0 194.7n 1)
+vinput vcmd 0 pwl(0 0 64.5n 0 65n -0.2 104.5n -0.2 105n 0.2 144.5n 0.2 145n 0.025 184.5n 0.025 185n 0.3 224.5n 0.3
++ 225n 0 264.5n 0 265n {-0.5*lsb} 274.5n {-0.5*lsb} 275n 0 284.5n 0 285n {0.5*lsb})
+vrange rngcmd 0 pwl(0 1 144.6n 1 144.7n 0 224.6n 0 224.7n 1)
 vreset rstcmd 0 pwl(0 0 1n 0 1.1n 1)
 vsupply vsupply 0 {vdd}
 xtb vcmd rngcmd rstcmd vsupply vdd inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel_environment duty={duty}
@@ -47,7 +48,7 @@ option numdgt=9
 echo "duty = $&duty"
 
 * Up to the capture clock of the last ramp conversion at slow_cold
-let tstop = 280n
+let tstop = 310n
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

@@ -128,44 +128,43 @@ Second review
      - M
      - Levels 8 LSB apart cannot see the two lines pulling on each other near
        mid-scale, where the edges travel side by side.
-     - Levels at +-1 LSB around mid-scale within a staircase of 14 levels
-       (R17), transitions interpolated piecewise between them.
-     - dnl50 and dnl200. The shield between the lines is a layout item and
-       is pending.
+     - Levels at most 4 LSB apart over the range (R17), transitions
+       interpolated piecewise between them. In the drawn array a supply rail
+       over a full-length tie lies between the signal and reference rows.
+     - dnl50 and dnl200 on the extracted array at every corner.
    * - 2
      - S
      - 50 fF from the switching node gives only about 0.25 mV at INN, so the
        ringing burst tested nothing.
      - The burst is injected as the damped 150 MHz current that gives about
        80 mV at INN.
-     - func prints ring_mv, held to at least 80 mV by a row of the project's
-       own configuration.
+     - recover prints ring_mv, held to at least 80 mV by a row of the
+       project's own configuration.
    * - 3
      - M
      - Even-order curvature allowed by the DNL budget would cost the model's
        SNDR.
-     - The dnl benches print the second harmonic of a -1 dBFS tone from the
-       quadratic part of the INL (hd2_lsb).
-     - dnl50 and dnl200 print hd2_lsb at every corner: 0.71 LSB at typ and
-       up to 1.09 LSB at slow_cold, so the case holds for this design. The
-       bound and the fix are pending with the model.
+     - Both edges of the line are modulated (R14), and two triode devices in
+       the front end bend VC and VCN against the bow the varactors leave.
+     - dnl50 prints hd2_lsb, held to 0.3 LSB at every corner by a row of the
+       project's own; dnl200 prints it too.
    * - 4
      - S
      - Overrange moves the signal edge by more than the 4 LSB the plan allows,
        and a late edge can hold SIG high into the next conversion.
-     - SIG is set by the signal edge and cleared from the reference line
-       before the earliest signal edge. The edge window is bounded by the
-       front end's own limits on VC.
+     - SIG is set by the signal edge and cleared from reference unit
+       N_S - 25, which at slow_cold falls between the latest overrange edge of
+       one conversion and the earliest of the next.
      - func with +-200 mV (+-64 LSB) on +-50 mV and +24 LSB on +-200 mV.
-       func45 and func55 run the same deck at 45 % and 55 % duty at the three
-       corners (``make duty``); no row uses them, to keep them out of CI.
+       ``make duty`` runs the same deck at 45 % and 55 % clock duty at the
+       three corners, outside CI.
 
 Review of the first circuit
 ---------------------------
 
-The first circuit was reviewed from its netlists and waveforms. R14 and R15
-ask for a second cut of the line and front end, which is pending; the others
-are about the benches and are covered as below.
+The first circuit was reviewed from its netlists and waveforms. Every row
+below is covered on the second cut, with the line array simulated from its
+extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -180,28 +179,36 @@ are about the benches and are covered as below.
      - S
      - The INL bow (hd2_lsb 0.71 LSB at typ, 0.96 LSB at slow_cold) caps the
        model's SNDR below 27 dB.
-     - Pending with the second cut of the line.
-     - dnl50 and dnl200 print hd2_lsb at every corner.
+     - An NMOS varactor on the rising node, on a bias VCN that moves against
+       VC, so the two varactors fade at opposite ends of the range. The
+       remaining bow is bent back by triode devices across the bias
+       resistors.
+     - hd2_50mv row (dnl50, at most 0.3 LSB) at every corner; dnl200 prints
+       hd2_lsb.
    * - R15
      - S
      - 229 units and 22 ns from LAUNCH to DONE at slow_cold: two conversions
        in flight and no 200 MS/s.
-     - Pending with the second cut (64-unit line).
-     - The benches no longer assume that a conversion ends before the next
-       one starts.
+     - Both edges modulated, 80 signal units and 107 reference units. The aim
+       of 64 units and 32 t0 of 4 ns at slow_cold was not reached in three
+       attempts (see below) and stands in ``signoff/pending``.
+     - tapspacing (signoff/pundel_lines.toml) gives t0 at each corner.
    * - R16
      - S
      - CI took about 545 CPU-minutes, with every arrival-time deck at 10 ps.
-     - Each deck's largest step comes from the parameter tmax and is chosen
-       against a 5 ps run of the same deck at typical.
-     - ``make stepcheck``; the comparison and the CPU time of each bench are
-       in the README.
+     - Each deck's largest step comes from the parameter tmax, chosen against
+       a 5 ps run of the same deck at typical (19.7 ps for the static
+       staircases, 39.7 ps elsewhere). The arrival-time benches run on the
+       converter core without latches. The budget of 45 minutes and 300
+       CPU-minutes is not met and stands in ``signoff/pending``.
+     - ``make stepcheck``; the CPU time of each bench is in the README.
    * - R17
      - S
      - Levels 8 to 10 LSB apart hide a slope that changes within 2 LSB, and
        missing codes were only counted from reversed taps.
-     - 14 levels at most 4 LSB apart and 2 LSB apart near both ends; a ramp
-       of 0.5 LSB a conversion through the latches at both ends.
+     - 15 levels at most 4 LSB apart, 2 LSB apart within 4 LSB of both ends
+       of the range, out to +-20 LSB; a ramp of 0.5 LSB a conversion through
+       the latches at both ends.
      - dnl50 and dnl200; ramp50 at slow_cold, held to no missing code by a
        row of the project's own configuration.
    * - R18
@@ -209,15 +216,17 @@ are about the benches and are covered as below.
      - Static figures came from the first conversion after an operating
        point.
      - Each level is read by a conversion preceded by two at the same level,
-       and changes only after its signal edge has left the line. VREF is
-       printed at the tap edges of the reading conversions.
-     - dnl50, dnl200 and offset; settle reads its settled codes the same way.
+       and changes only after its signal edge has left the line. Conversions
+       of the first 50 ns after the operating point are never read as
+       settled. VREF has 3.7 pF on chip.
+     - dnl50, dnl200 and offset; settle reads its settled codes the same way;
+       func prints VREF at the tap edges.
    * - R19
      - S
      - The ringing burst came with an input step, so no recovery was tested.
      - Bursts on a held input at 0 and +8 LSB, each after at least 40 ns of
        held input.
-     - func prints ring_error_lsb, held to 1 LSB by a row of the project's
+     - recover prints ring_error_lsb, held to 1 LSB by a row of the project's
        own configuration.
    * - R20
      - S
@@ -229,11 +238,40 @@ are about the benches and are covered as below.
      - M
      - RNG drives about 3 pF directly and VCREF moves for about 30 ns after a
        range change.
-     - RNG buffered inside the front end, pending with the second cut.
-     - func prints rng_recovery_ns for both RNG edges on a held input.
+     - RNG is buffered inside the front end (two inverters for 2,400 um of
+       switch gate), and the pin sees about 5 fF.
+     - recover prints rng_recovery_ns for both RNG edges on a held input.
    * - R22
      - M
      - The loop bench loaded PB and NB with mirrors that the front end no
        longer has.
      - loop and startup load the bias with the real front end.
      - loop at every corner.
+
+Attempts at a short line (R15)
+------------------------------
+
+The unit delay is set by two inverters and the varactor load that gives
+32 LSB over the front end's swing. These three cuts were simulated.
+
+#. 64 signal units with both inverters skewed for the launched edge. The
+   unit was 30 % faster, but the reset edge then took up to 166 ps a unit
+   longer than the launched one at slow_cold, which over the line eats the
+   4.5 ns low time at 55 % duty. The skew was limited.
+#. 74 units with the limited skew. dnl50 gave a gain error of -7.5 % at
+   typical, and at fast_hot the transfer bent at both ends (0.6 code per LSB
+   beyond 14 LSB) with 1.2 LSB of offset, so transition 1 lay beyond
+   -18 LSB.
+#. 80 units, the present design. t0 is 133 ps at typical and 196 ps at
+   slow_cold on the extracted array, so 32 t0 is 6.3 ns there, against the
+   4 ns aimed at. The 200 MS/s stretch bench is not built.
+
+A shorter line needs more delay change per unit, which on this kit means a
+larger varactor share of the node capacitance or a wider bias window. The
+window is already bounded by the varactors' thresholds and the front end's
+headroom at 1.08 V.
+
+Independent review of the second cut
+------------------------------------
+
+REVIEW_PLACEHOLDER

@@ -258,6 +258,19 @@ Codes after the operating point
    operating point only to their own arrival times, and func holds its
    first level for 65 ns.
 
+Slow settling at fast_hot
+   settle50 at fast_hot read 1.25 LSB off the settled code 20 ns after a
+   full-scale step (1.46 LSB in a whole sign-off run, 1.57 LSB on
+   +-200 mV). Three changes were tried on settle50 at fast_hot alone: output
+   stages at a third more current on three quarters of the resistance (1.55
+   LSB, no better), the gates on FOLD at L=1u instead of 2u (0.98 LSB), and
+   both FOLD and the PMOS mirror gates at half their length (0.45 LSB). The
+   slow poles were FOLD, loaded by about 2.5 pF of L=2u gate, and MIRROR
+   behind it, not VC itself. Every gate on FOLD, MIRROR and the replica's
+   matching nodes now has the shorter length, at the same W/L. The steal
+   devices keep L=2u, since their gates are static and a different length
+   from their diode would move the steal current over the corners.
+
 Ends compressed at fast_hot
    With 74 units the transfer at fast_hot bent at both ends (0.6 code per
    LSB beyond 14 LSB against 0.95 mid-scale) and had 1.2 LSB of offset, so

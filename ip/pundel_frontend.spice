@@ -42,10 +42,10 @@ xtgn MA RNGI MB VSS sg13_lv_nmos w=1600u l=0.13u ng=160 ; same gate area as xtgp
 * The steal takes about two thirds of the INP current, so FOLD carries
 * about 85 uA at zero input and stays below the INP device's knee. The
 * steal line's trend holds the fold current within 10 % over the corners.
-xfd FOLD FOLD VSS VSS sg13_lv_nmos w=80u l=2u ng=8 ; W/L=40 puts FOLD near 0.3 V
-xst FOLD STEAL VSS VSS sg13_lv_nmos w=400u l=2u ng=40 ; 200 uA at typ, 800 um2 for 0.15 mV sigma
-xfm MIRROR FOLD VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; half of the fold current into the PMOS mirror
-xmd MIRROR MIRROR VDD VDD sg13_lv_pmos w=48u l=1u ng=12 ; keeps the MIRROR pole near 1 ns
+xfd FOLD FOLD VSS VSS sg13_lv_nmos w=40u l=1u ng=8 ; W/L=40 puts FOLD near 0.3 V; L=1u, as every gate on FOLD, keeps its pole under 1 ns
+xst FOLD STEAL VSS VSS sg13_lv_nmos w=400u l=2u ng=40 ; 200 uA at typ, 800 um2 for 0.15 mV sigma; its gate is static, so L=2u costs FOLD only drain
+xfm MIRROR FOLD VSS VSS sg13_lv_nmos w=20u l=1u ng=4 ; half of the fold current into the PMOS mirror
+xmd MIRROR MIRROR VDD VDD sg13_lv_pmos w=24u l=0.5u ng=12 ; L=0.5u on every gate of MIRROR and RMIRROR keeps the MIRROR pole under 1 ns
 
 * VCN, gates of the NMOS varactors
 * VCN sits on an NMOS diode of the varactor's length, so its window
@@ -53,9 +53,9 @@ xmd MIRROR MIRROR VDD VDD sg13_lv_pmos w=48u l=1u ng=12 ; keeps the MIRROR pole 
 * out of VCN and twice its zero-input value, copied from the replica, is
 * put back, so the diode current rises with the input and sits at a fold
 * current, not a bias current, at zero input.
-xfn VCN FOLD VSS VSS sg13_lv_nmos w=62u l=2u ng=8 ; 0.78 of the fold current out of VCN, sets the VCN swing with xrn
-xbn VCN RMIRROR VDD VDD sg13_lv_pmos w=120u l=1u ng=12 ; 1.6 times the zero-input xfn current back in, from the replica
-xrn VCN LN VSS rppd w=2u l=54u ; 7 kohm, with the varactor gates sets tau near 4 ns
+xfn VCN FOLD VSS VSS sg13_lv_nmos w=31u l=1u ng=8 ; 0.78 of the fold current out of VCN, sets the VCN swing with xrn
+xbn VCN RMIRROR VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12 ; 1.6 times the zero-input xfn current back in, from the replica
+xrn VCN LN VSS rppd w=2u l=58.5u ; 7.6 kohm, sets the VCN swing with xfn
 xcn LN VSS VCN VDD sg13_lv_pmos w=1u l=1u ng=2 ; conducts more as VCN rises, which bends VCN against the line
 xdn LN LN VSS VSS sg13_lv_nmos w=80u l=1u ng=8 ; the varactor's length, so LN follows its threshold
 
@@ -66,11 +66,11 @@ xdn LN LN VSS VSS sg13_lv_nmos w=80u l=1u ng=8 ; the varactor's length, so LN fo
 * at zero input. At slow_cold VC reaches 0.16 V at +FS, which is all the
 * headroom xsa has.
 xdp LP LP VDD VDD sg13_lv_pmos w=300u l=0.5u ng=30 ; the varactor's length, so LP follows its threshold
-xls LP RFOLD VSS VSS sg13_lv_nmos w=50u l=2u ng=10 ; standing current, so the diode stays on at -FS
-xrp LP VC VSS rppd w=2u l=54u ; 7 kohm, as xrn
+xls LP RFOLD VSS VSS sg13_lv_nmos w=25u l=1u ng=10 ; standing current, so the diode stays on at -FS
+xrp LP VC VSS rppd w=2u l=58.5u ; 7.6 kohm, as xrn
 xcp LP VDD VC VSS sg13_lv_nmos w=0.6u l=1u ng=2 ; conducts more as VC falls, which bends VC against the line
-xmo VC MIRROR VDD VDD sg13_lv_pmos w=102u l=1u ng=12 ; 1.06 times the fold current into VC, sets the VC swing with xrp
-xsa VC RFOLD VSS VSS sg13_lv_nmos w=120u l=2u ng=12 ; its zero-input value and 60 % more out again, from the replica
+xmo VC MIRROR VDD VDD sg13_lv_pmos w=51u l=0.5u ng=12 ; 1.06 times the fold current into VC, sets the VC swing with xrp
+xsa VC RFOLD VSS VSS sg13_lv_nmos w=60u l=1u ng=12 ; its zero-input value and 60 % more out again, from the replica
 
 * Replica at zero input
 * A quarter-scale copy of the pair and the fold, and a half-scale copy of
@@ -92,22 +92,22 @@ xrr50b RMB RMB1 VSS rppd w=2u l=1.94u ; R50
 xrr50d RMB1 RSN VSS rppd w=2u l=1.94u ; R50
 xrtgp RMA RNGB RMB RMA sg13_lv_pmos w=400u l=0.13u ng=40 ; quarter of xtgp
 xrtgn RMA RNGI RMB VSS sg13_lv_nmos w=400u l=0.13u ng=40 ; quarter of xtgn
-xfdr RFOLD RFOLD VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; quarter of xfd
+xfdr RFOLD RFOLD VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ; quarter of xfd
 xstr RFOLD STEAL VSS VSS sg13_lv_nmos w=100u l=2u ng=10 ; quarter of xst
-xfmr RMIRROR RFOLD VSS VSS sg13_lv_nmos w=10u l=2u ng=1 ; quarter of xfm
-xmdr RMIRROR RMIRROR VDD VDD sg13_lv_pmos w=12u l=1u ng=3 ; quarter of xmd
-xfnr VCNREF RFOLD VSS VSS sg13_lv_nmos w=31u l=2u ng=4 ; half of xfn
-xbnr VCNREF RMIRROR VDD VDD sg13_lv_pmos w=60u l=1u ng=6 ; half of xbn
-xrnra VCNREF RLN VSS rppd w=2u l=54u ; twice xrn
-xrnrb RLN RLNB VSS rppd w=2u l=54u ; twice xrn
+xfmr RMIRROR RFOLD VSS VSS sg13_lv_nmos w=5u l=1u ng=1 ; quarter of xfm
+xmdr RMIRROR RMIRROR VDD VDD sg13_lv_pmos w=6u l=0.5u ng=3 ; quarter of xmd
+xfnr VCNREF RFOLD VSS VSS sg13_lv_nmos w=15.5u l=1u ng=4 ; half of xfn
+xbnr VCNREF RMIRROR VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 ; half of xbn
+xrnra VCNREF RLN VSS rppd w=2u l=58.5u ; twice xrn
+xrnrb RLN RLNB VSS rppd w=2u l=58.5u ; twice xrn
 xcnr RLNB VSS VCNREF VDD sg13_lv_pmos w=0.5u l=1u ng=1 ; half of xcn
 xdnr RLNB RLNB VSS VSS sg13_lv_nmos w=40u l=1u ng=4 ; half of xdn
 xdpr RLP RLP VDD VDD sg13_lv_pmos w=150u l=0.5u ng=15 ; half of xdp
-xlsr RLP RFOLD VSS VSS sg13_lv_nmos w=25u l=2u ng=5 ; half of xls, fingers of 5 um
-xrpra RLP RLPB VSS rppd w=2u l=54u ; twice xrp
-xrprb RLPB VCREF VSS rppd w=2u l=54u ; twice xrp
+xlsr RLP RFOLD VSS VSS sg13_lv_nmos w=12.5u l=1u ng=5 ; half of xls, fingers as xls
+xrpra RLP RLPB VSS rppd w=2u l=58.5u ; twice xrp
+xrprb RLPB VCREF VSS rppd w=2u l=58.5u ; twice xrp
 xcpr RLP VDD VCREF VSS sg13_lv_nmos w=0.3u l=1u ng=1 ; half of xcp
-xmor VCREF RMIRROR VDD VDD sg13_lv_pmos w=51u l=1u ng=6 ; half of xmo at zero input
-xsar VCREF RFOLD VSS VSS sg13_lv_nmos w=60u l=2u ng=6 ; half of xsa
+xmor VCREF RMIRROR VDD VDD sg13_lv_pmos w=25.5u l=0.5u ng=6 ; half of xmo at zero input
+xsar VCREF RFOLD VSS VSS sg13_lv_nmos w=30u l=1u ng=6 ; half of xsa
 
 .ends pundel_frontend

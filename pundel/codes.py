@@ -37,16 +37,18 @@ def range_lsb(rng_level, vdd):
     return 3.125e-3 if rng_level > vdd / 2 else 12.5e-3
 
 
-def settled(time, command, rng, moment, lsb, vdd):
-    """Whether the input has moved by at most 1 LSB, and RNG not at all, in the last 20 ns,
-    and the run is past its warm-up after the operating point."""
+def settled(time, command, rng, moment, lsb, vdd, until=None):
+    """Whether the input has moved by at most 1 LSB, and RNG not at all, from 20 ns before
+    the moment until the given end (the moment itself by default), and the run is past its
+    warm-up after the operating point."""
+    end = moment if until is None else max(moment, until)
     if moment - SETTLE < time[0] or moment - WARMUP < time[0]:
         return False
-    window = (time >= moment - SETTLE) & (time <= moment)
-    levels = at(time, command, np.array([moment - SETTLE, moment]))
+    window = (time >= moment - SETTLE) & (time <= end)
+    levels = at(time, command, np.array([moment - SETTLE, end]))
     inside = command[window]
     moved = max(np.max(np.abs(inside - levels[1])), abs(levels[0] - levels[1])) if len(inside) else abs(levels[0] - levels[1])
-    rng_inside = np.concatenate((rng[window], at(time, rng, np.array([moment - SETTLE, moment]))))
+    rng_inside = np.concatenate((rng[window], at(time, rng, np.array([moment - SETTLE, end]))))
     high = rng_inside > vdd / 2
     rng_moved = bool(high.any() and not high.all())
     return moved <= lsb * (1 + 1e-6) and not rng_moved
@@ -113,7 +115,9 @@ def check(conversions, waves, vdd, vref, first_valid):
         low, high = code_range(bits, ties)
         output = outputs[conversion.index]
         ideal = ideal_code(vin, lsb)
-        calm = settled(time, command, rng, middle, lsb, vdd)
+        # An input change while the edge is still in the signal line moves its code
+        flight = max(conversion.taps[TAPS // 2], conversion.sig if np.isfinite(conversion.sig) else -np.inf)
+        calm = settled(time, command, rng, middle, lsb, vdd, until=flight)
         errors = []
         if not low <= output <= high:
             errors.append(f"D={output}, arrival times give {low}" + (f" to {high}" if high != low else ""))

@@ -8,9 +8,9 @@ rows) and the device sizes live here, and the layout script reads both.
 import argparse
 from pathlib import Path
 
-SIGNAL_UNITS = 80           # N_S
+SIGNAL_UNITS = 82           # N_S
 TAP_SHIFT = 2               # taps sit two units late to cancel the SIG path's extra gates
-CLEAR_BEFORE = 25           # CLR comes this many units before the signal end: after the last conversion's latest overrange edge, before this one's earliest
+CLEAR_BEFORE = 24           # CLR comes this many units before the signal end: after the last conversion's latest overrange edge, before this one's earliest
 DONE_AFTER = 8              # DONE comes this many units after tap 31
 TAPS = 31
 

@@ -101,7 +101,8 @@ def run(vins, lsb=3.125e-3, gain=1.0, late_output=0, swap_bits=False, skew=None,
         bit = 1 - b if swap_bits and b < 2 else b
         points[f"d{b}"] = rail([(t, VDD * ((value >> bit) & 1)) for t, value in outputs])
     if command is None:
-        gap = 9e-9 if settle_gap is None else settle_gap
+        # After the previous conversion's tap 16, which comes 3.25 ns before this middle
+        gap = 2e-9 if settle_gap is None else settle_gap
         command = [(0.0, vins[0])]
         for n in range(1, count):
             if vins[n] != vins[n - 1]:

@@ -230,3 +230,13 @@ def test_warm_up_after_the_operating_point_is_not_settled():
     step = np.where(time > 55e-9, 10e-3, 0.0)
     assert not codes.settled(time, step, rng, 65e-9, 3.125e-3, synthetic.VDD)
     assert codes.settled(time, step, rng, 76e-9, 3.125e-3, synthetic.VDD)
+
+
+def test_input_change_during_the_flight_is_not_settled():
+    time = np.linspace(0, 200e-9, 2001)
+    rng = np.full_like(time, synthetic.VDD)
+    step = np.where(time > 105e-9, 10e-3, 0.0)
+    assert codes.settled(time, step, rng, 100e-9, 3.125e-3, synthetic.VDD)
+    assert not codes.settled(time, step, rng, 100e-9, 3.125e-3, synthetic.VDD, until=110e-9)
+    assert codes.settled(time, step, rng, 100e-9, 3.125e-3, synthetic.VDD, until=104e-9)
+    assert codes.settled(time, step, rng, 100e-9, 3.125e-3, synthetic.VDD, until=90e-9)

@@ -28,7 +28,7 @@ end
 
 * Schedule
 * Each level is read by its third conversion. It holds until that
-* conversion's signal edge has left the line, about 84 units plus the level
+* conversion's signal edge has left the line, about 86 units plus the level
 * after launch, and changes 0.35 ns before a clock edge, so it lasts three
 * to five periods. The first level adds three while the reference biases
 * settle from the operating point.
@@ -39,7 +39,7 @@ let start = 3
 let index = 0
 while index < count
   let reading = start + 2
-  let flight = (84 + levels[index])*unit + 0.9n
+  let flight = (86 + levels[index])*unit + 0.9n
   let start = start + 2 + ceil(flight/period)
   if index < count - 1
     let moment = first + start*period - 0.35n
@@ -53,8 +53,8 @@ while index < count
 end
 alter @vinput[pwl] = points
 
-* Up to the last reading conversion's capture clock, 107 units after launch
-let tstop = first + reading*period + 107*unit
+* Up to the last reading conversion's capture clock, 109 units after launch
+let tstop = first + reading*period + 109*unit
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

@@ -45,7 +45,7 @@ vddsweep: encoder
 
 # func at 45 % and 55 % clock duty at the three corners (no row uses them)
 duty: encoder
-	$(SIGNOFF) sim signoff/pundel.toml func45 func55 --corner typ,slow_cold,fast_hot -j 3 --out build/duty
+	$(SIGNOFF) sim signoff/pundel.toml func45 func55 --corner typ,slow_cold,fast_hot -j $(JOBS) --out build/duty
 
 # One deck at its own largest step against a 5 ps reference at typical:
 #   make stepcheck BENCH=dnl50 STEP=20p
@@ -56,10 +56,12 @@ stepcheck: encoder
 	$(PYTHON) -m pundel.stepcheck $(BENCH) $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_5p $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_$(STEP)
 
 # Crossed corners, each block's shortest bench (never in CI); the results are recorded in the README
+# Parallel runs of make crossed and make duty
+JOBS = 4
 CROSSED = slow_hot,typ_hot_low,fast_hot_low,fast_cold_low,slow_cold_rbcs,fast_hot_rwcs,sf,fs
 crossed: encoder layout
-	$(SIGNOFF) sim signoff/crossed/pundel.toml startup loop frontend latch settle50 --corner $(CROSSED) --out build/crossed/pundel
-	$(SIGNOFF) sim signoff/crossed/pundel_lines.toml tapspacing --corner $(CROSSED) --out build/crossed/pundel_lines
+	$(SIGNOFF) sim signoff/crossed/pundel.toml startup loop frontend latch settle50 --corner $(CROSSED) -j $(JOBS) --out build/crossed/pundel
+	$(SIGNOFF) sim signoff/crossed/pundel_lines.toml tapspacing --corner $(CROSSED) -j $(JOBS) --out build/crossed/pundel_lines
 
 clean:
 	rm -rf build

@@ -31,6 +31,7 @@ xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 .option klu trtol=20
 .csparam duty={duty}
 .csparam tmax={tmax}
+.csparam supply={vdd}
 .save v(vcmd) v(rng) v(rst_n) v(vref) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(xdut.launch) v(xdut.capclk) v(xdut.sig)
 + v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9)
 + v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17)
@@ -49,7 +50,14 @@ echo "duty = $&duty"
 
 * Up to the capture clock of the last ramp conversion at slow_cold
 let tstop = 310n
-tran $&tmax $&tstop
+
+* At typical the 39.7 ps step stops at 26.8 ns on 'timestep too small' (see
+* doc/failures.rst), so the typical run takes 29.7 ps, closer to the 5 ps reference
+let step = tmax
+if (supply > 1.14) & (supply < 1.26) & (tmax > 39p)
+  let step = 29.7p
+end
+tran $&step $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p
   echo "func: transient stopped early at $&time[last] s"

@@ -153,11 +153,13 @@ Second review
      - Overrange moves the signal edge by more than the 4 LSB the plan allows,
        and a late edge can hold SIG high into the next conversion.
      - SIG is set by the signal edge and cleared from reference unit
-       N_S - 25, which at slow_cold falls between the latest overrange edge of
-       one conversion and the earliest of the next.
+       N_S - 24, placed at slow_cold between the latest overrange edge of one
+       conversion and the earliest of the next. The independent review (I1)
+       showed that at typical the -200 mV edge still comes before CLR, so the
+       case is open and stands in ``signoff/pending``.
      - func with +-200 mV (+-64 LSB) on +-50 mV and +24 LSB on +-200 mV.
-       ``make duty`` runs the same deck at 45 % and 55 % clock duty at the
-       three corners, outside CI.
+       ``make duty`` runs the same deck at 45 % and 55 % clock duty, outside
+       CI.
 
 Review of the first circuit
 ---------------------------
@@ -183,8 +185,9 @@ extracted layout.
        VC, so the two varactors fade at opposite ends of the range. The
        remaining bow is bent back by triode devices across the bias
        resistors.
-     - hd2_50mv row (dnl50, at most 0.3 LSB) at every corner; dnl200 prints
-       hd2_lsb.
+     - hd2_50mv row (dnl50, at most 0.3 LSB) at every corner: 0.12, 0.29
+       and 0.22 LSB at typ, slow_cold and fast_hot; dnl200 prints 0.07 to
+       0.28 LSB.
    * - R15
      - S
      - 229 units and 22 ns from LAUNCH to DONE at slow_cold: two conversions
@@ -198,8 +201,11 @@ extracted layout.
      - CI took about 545 CPU-minutes, with every arrival-time deck at 10 ps.
      - Each deck's largest step comes from the parameter tmax, chosen against
        a 5 ps run of the same deck at typical (19.7 ps for the static
-       staircases, 39.7 ps elsewhere). The arrival-time benches run on the
-       converter core without latches. The budget of 45 minutes and 300
+       staircases, 39.7 ps elsewhere), the arrival-time benches run on the
+       converter core without comparators and encoder, offset reads one
+       level, and each staircase level lasts only until its reading
+       conversion has left the line. After these three attempts the benches
+       still take about 840 CPU-minutes, so the budget of 45 minutes and 300
        CPU-minutes is not met and stands in ``signoff/pending``.
      - ``make stepcheck``; the CPU time of each bench is in the README.
    * - R17
@@ -220,27 +226,30 @@ extracted layout.
        of the first 50 ns after the operating point are never read as
        settled. VREF has 3.7 pF on chip.
      - dnl50, dnl200 and offset; settle reads its settled codes the same way;
-       func prints VREF at the tap edges.
+       func prints VREF at the tap edges (0.569 V to 0.618 V at fast_hot).
    * - R19
      - S
      - The ringing burst came with an input step, so no recovery was tested.
      - Bursts on a held input at 0 and +8 LSB, each after at least 40 ns of
        held input.
      - recover prints ring_error_lsb, held to 1 LSB by a row of the project's
-       own configuration.
+       own configuration: 0.70 and 0.80 LSB at slow_cold and fast_hot, but
+       1.21 LSB at typical, which stands in ``signoff/pending``.
    * - R20
      - S
      - D changed a clock-to-Q after DCLK rose, since DCLK copied CAPCLK.
      - DCLK is CAPCLK inverted, so it rises in the middle of D's eye.
      - func prints d_setup_ps and d_hold_ps, held to the slow Liberty's setup
-       and hold of sg13g2_dfrbpq_1 by rows of the project's own.
+       and hold of sg13g2_dfrbpq_1 by rows of the project's own (at least
+       3,580 ps and 4,233 ps).
    * - R21
      - M
      - RNG drives about 3 pF directly and VCREF moves for about 30 ns after a
        range change.
      - RNG is buffered inside the front end (two inverters for 2,400 um of
        switch gate), and the pin sees about 5 fF.
-     - recover prints rng_recovery_ns for both RNG edges on a held input.
+     - recover prints rng_recovery_ns for both RNG edges on a held input:
+       at most 10.5 ns at the three corners.
    * - R22
      - M
      - The loop bench loaded PB and NB with mirrors that the front end no
@@ -274,4 +283,64 @@ headroom at 1.08 V.
 Independent review of the second cut
 ------------------------------------
 
-REVIEW_PLACEHOLDER
+The architecture change of the second cut (the NMOS varactor on a second
+bias, threshold-referenced windows, the quarter-scale replica and the clear
+tap N_S - CB) was reviewed by a reviewer who had no part in it, from the
+sources and with its own decks of the converter core (front end, lines, SIG
+hold and clock, with the comparators' input loads, no latches or encoder).
+Those runs were made on the 80-unit line with CLR 25 units before the
+signal end, the step before the present one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 35 30 26
+
+   * - Case
+     - Sev.
+     - Failing case
+     - Fix
+     - Test or run
+   * - I1
+     - S
+     - At typical, -200 mV on the +-50 mV range reads as code 31. The
+       overrange drives VC to 1.09 V and VCN to 0.08 V, far past their
+       in-range windows, and the signal edge reaches SEND before the same
+       conversion's CLR (by 418, 506, 147, 84 and 64 ps on the first five
+       conversions with a 10 ps largest step, 455 and 542 ps on the first two
+       with 5 ps), so SIG is cleared after it is set and every tap reads 0.
+       At fast_hot the first two conversions fail the same way. At slow_cold
+       the +200 mV edge comes 230 ps before the next conversion's CLR (19.7 ps
+       step), and 55 ps at slow process, 1.08 V and 105 C.
+     - Not fixed. With the step corrections of the review's own step check,
+       no clear unit serves both typical at -200 mV and slow_cold at +200 mV
+       on 82 units, and an 80-unit line with CLR 26 units before its end
+       leaves about 70 ps at typical, the size of the spread between two runs
+       of the same deck. The fix is a clamp on VC and VCN in overrange, so
+       that the earliest and latest edges stay near those of full scale. The
+       case stands in ``signoff/pending``.
+     - The review's decks. func's -200 mV level does not resolve it, because
+       its 39.7 ps step moves CLR by about 0.3 ns against SEND (19.7 ps with
+       trtol 20 already does).
+   * - I2
+     - M
+     - After the clock stops for 60 ns, VCREF and VCNREF move by about 100 mV
+       and the first conversions after the restart are wrong (code 31 at
+       -200 mV; 3 LSB off at zero and 4 LSB off at -50 mV at fast_hot), for
+       about 30 ns.
+     - Not fixed. The converter is specified for a running clock, and the
+       first 50 ns after the operating point are already a warm-up in the
+       benches. The datasheet must give it. The case stands in
+       ``signoff/pending``.
+     - The review's restart decks.
+   * - I3
+     - M
+     - The tap spacing at slow_cold (193 ps to 196 ps) is far over the plan's
+       125 ps, and overrange reaches 7 to 11 LSB past the tap window against
+       the plan's 4 LSB.
+     - The tap spacing is R15's short-line item. The overrange excursion is
+       I1.
+     - tapspacing; the review's decks.
+
+The review also saw two runs of the same circuit at typical settle into
+operating points 13 mV apart on VCREF, which persisted in steady state; its
+cause was not found.

@@ -269,7 +269,10 @@ Slow settling at fast_hot
    behind it, not VC itself. Every gate on FOLD, MIRROR and the replica's
    matching nodes now has the shorter length, at the same W/L. The steal
    devices keep L=2u, since their gates are static and a different length
-   from their diode would move the steal current over the corners.
+   from their diode would move the steal current over the corners. On the
+   82-unit line the whole sign-off run gave 0.27, 1.06 and 0.55 LSB at
+   typical, slow_cold and fast_hot: the step up at slow_cold is still over
+   the limit and stands in ``signoff/pending``.
 
 Ends compressed at fast_hot
    With 74 units the transfer at fast_hot bent at both ends (0.6 code per
@@ -301,3 +304,15 @@ Runs stopped on a 1e-23 s step
    input edge within a rounding error, and ngspice stopped with 'timestep too
    small' at a step of 2.5e-23 s (at 145.5 ns in a slow_cold staircase). The
    largest steps are now 19.7 ps and 39.7 ps, off the edges' 10 ps grid.
+   Two runs still stopped the same way (func at fast_hot at 0.37 ns in a
+   whole sign-off run, power at typical at 12.8 ns), each after KLU had
+   reported a singular matrix on a node. With 1 pS from every node to
+   ground (ngspice's rshunt), power at typical reported no singular matrix
+   and gave 2.7513 mW, as a run without it did, in the same CPU time. Every
+   run now has it. The stops come and go with small changes of the
+   circuit, so one clean run does not show that they are gone. In the
+   whole sign-off run of the 82-unit line, func at typical still stopped at
+   26.8 ns with no singular matrix before it, and again at the same time
+   with trtol 7. With a 29.7 ps step it ran through, so func takes 29.7 ps
+   at typical; a step tied to the corner is a workaround, and the cause in
+   ngspice is not known.

@@ -271,9 +271,10 @@ The unit delay is set by two inverters and the varactor load that gives
    typical, and at fast_hot the transfer bent at both ends (0.6 code per LSB
    beyond 14 LSB) with 1.2 LSB of offset, so transition 1 lay beyond
    -18 LSB.
-#. 80 units, the present design. t0 is 133 ps at typical and 196 ps at
-   slow_cold on the extracted array, so 32 t0 is 6.3 ns there, against the
-   4 ns aimed at. The 200 MS/s stretch bench is not built.
+#. 80 units, then 82 after the front end's settling fix took 3 % of its
+   swing; 82 units is the present design. t0 is 133 ps at typical and
+   196 ps at slow_cold on the extracted array, so 32 t0 is 6.3 ns there,
+   against the 4 ns aimed at. The 200 MS/s stretch bench is not built.
 
 A shorter line needs more delay change per unit, which on this kit means a
 larger varactor share of the node capacitance or a wider bias window. The

@@ -274,6 +274,14 @@ Slow settling at fast_hot
    typical, slow_cold and fast_hot: the step up at slow_cold is still over
    the limit and stands in ``signoff/pending``.
 
+Ramp too short for the gain at slow_cold
+   ramp50 runs from -17 to -8.5 LSB and from +8.5 to +17 LSB, which covers
+   transitions 1 to 6 and 26 to 31 for gain errors up to about 10 %. With
+   -9.5 % at slow_cold and 0.8 LSB of offset, transition 31 lies past
+   +17 LSB, and a run at a 29.7 ps step read codes 30 and 31 as missing
+   (latch 31 never flipped). The ramp must reach about +-19 LSB. Not fixed
+   yet; the row stands in ``signoff/pending``.
+
 Ends compressed at fast_hot
    With 74 units the transfer at fast_hot bent at both ends (0.6 code per
    LSB beyond 14 LSB against 0.95 mid-scale) and had 1.2 LSB of offset, so

@@ -35,7 +35,7 @@ The figures are from one whole `signoff run signoff/pundel.toml` of this circuit
 | Bias core current after start-up | 21.8 uA (slow_cold) | at least 5 uA | yes | startup, schematic |
 | Largest bias loop gain | −4.4 dB (slow_cold) | −1 dB | yes | loop, schematic |
 | Second harmonic of the bow, −1 dBFS, ±50 mV | 0.29 LSB (slow_cold), 0.12 LSB at typ | 0.3 LSB | yes | dnl50, extracted array (project row) |
-| Missing codes 0 to 5 and 26 to 31 on a ramp, ±50 mV | no figure | 0 | no | ramp50 stopped at 17.3 ns (project row) |
+| Missing codes 0 to 5 and 26 to 31 on a ramp, ±50 mV | no figure (2 in a separate run at 29.7 ps, transition 31 past the ramp's +17 LSB end) | 0 | no | ramp50 at slow_cold stopped at 17.3 ns (project row) |
 | Ringing at INN | 129 mV (fast_hot) | at least 80 mV | yes | recover, extracted array (project row) |
 | Codes after a ringing burst on a held input | 1.21 LSB (typ), 0.70 LSB at slow_cold, 0.80 LSB at fast_hot | 1 LSB | no | recover, extracted array (project row) |
 | Last latch change to CAPCLK | 672 ps (fast_hot) | at least 200 ps | yes | func, extracted array (project row) |
@@ -91,7 +91,7 @@ Every rising CLK edge launches one rising edge into both lines from LAUNCH. A un
 
 The signal line has N_S = 82 units on VC and VCN. The reference line has the same unit on VCREF and VCNREF, the front end's own zero-input levels, and 109 units. Its taps sit at units 69 to 99, so tap 16 is two units past the signal end; the SIG path has four more gates than a tap path, and the two extra units centre transition 16. Latch k is clocked by tap k and compares SIG with VREF. Its bit is 1 when tap k fired before the signal edge, so the code is the number of ones, and transition k sits where the signal delay equals the delay to tap k, nominally at Vin = (k − 16) LSB.
 
-SIG is held by pundel_sighold. A short pulse on the rising edge at the signal end (SEND) sets it, and a pulse from reference unit 58 (CLR), 24 units before the signal end, clears it. At slow_cold CLR comes about 0.7 ns after the latest signal edge of the conversion before (+200 mV on the ±50 mV range) and about 0.9 ns before the earliest edge of its own conversion (−200 mV), and 2 ns after the previous conversion's tap 31. SIG therefore stays high from the signal edge past tap 31 for any input and any clock duty, and an overrange edge never holds it into the next conversion.
+SIG is held by pundel_sighold. A short pulse on the rising edge at the signal end (SEND) sets it, and a pulse from reference unit 58 (CLR), 24 units before the signal end, clears it. In func at slow_cold (39.7 ps step) CLR comes 0.50 ns after the latest signal edge of the conversion before (+200 mV on the ±50 mV range, 21.3 ns after its launch), 1.1 ns before the earliest edge of its own conversion (−200 mV) and 2.2 ns after the previous conversion's tap 31. SIG therefore stays high from the signal edge past tap 31, and an overrange edge is not held into the next conversion there. At typical, runs at a 10 ps step in the independent review showed the −200 mV edge reaching SEND before CLR, which reads code 31; that case is open (doc/design_review.rst, I1).
 
 DONE comes from reference unit 107, eight units after tap 31. pundel_clock buffers it into CAPCLK for the encoder and into DCLK, CAPCLK inverted, for the pin. The encoder registers the 31 latch bits on CAPCLK, removes single bubbles with a majority of three, counts the ones and registers D[4:0] on the next CAPCLK, so D is one conversion late. D changes just after CAPCLK rises, which is just after DCLK falls, and a receiver clocks D on DCLK's rising edge half a period later, in the middle of D's eye.
 
@@ -126,7 +126,7 @@ Each bench is an ngspice deck in `bench/`. The decks write their waveforms and t
 
 | Bench | What runs | Figures |
 |---|---|---|
-| func | Whole circuit at 100 MS/s with the encoder RTL co-simulated in Icarus, 28 conversions over both ranges (see below) | code_errors, capture_margin_ps, latch_sampling_ps, latch_mismatches, vref_min_v, vref_max_v, d_setup_ps, d_hold_ps |
+| func | Whole circuit at 100 MS/s with the encoder RTL co-simulated in Icarus, 310 ns and about 28 conversions over both ranges (see below) | code_errors, capture_margin_ps, latch_sampling_ps, latch_mismatches, vref_min_v, vref_max_v, d_setup_ps, d_hold_ps |
 | func45, func55 | func's deck at 45 % and 55 % clock duty (`make duty`); no row uses them | as func |
 | recover | Converter core on held inputs: a ringing burst at zero after 90 ns, RNG to ±200 mV and back, a burst at +8 LSB | ring_mv, ring_error_lsb, rng_recovery_ns |
 | dnl50, dnl200 | Staircase of 15 levels (0, ±4, ±8, ±12, ±14, ±16, ±18, ±20 LSB) in one transient; transitions interpolated from the arrival times of each level's reading conversion | dnl_min_lsb, dnl_max_lsb, missing_codes, gain_error_pct, hd2_lsb, Vsd of both pair devices and of the tails |
@@ -249,7 +249,7 @@ CPU time of one run of each bench, from ngspice's own count (Total analysis time
 | startup | | 1.4 min | 1.3 min | 1.4 min |
 | loop | | 0.2 s | 0.2 s | 0.2 s |
 
-In all, the converter's benches take about 840 CPU-minutes, against the 300 CPU-minutes and 45 minutes on eight cores that R16 asks of the whole of CI. The six staircases alone take 390. Most of the cost is the PSP model's evaluation (about 28 ms for one iteration of the converter core), and the staircases are step-limited: each of their 15 levels must be read by a third conversion in steady state, at a step where SIG against tap 16 moves by at most 0.02 LSB against a 5 ps run. The budget stands in `signoff/pending`. The previous clean-clone CI run, on the 74-unit line with 13 levels, took 80 minutes in all (4,823 s).
+In all, the converter's benches take about 840 CPU-minutes, against the 300 CPU-minutes and 45 minutes on eight cores that R16 asks of the whole of CI. The six staircases alone take 390. Most of the cost is the PSP model's evaluation (about 28 ms for one iteration of the converter core), and the staircases are step-limited: each of their 15 levels must be read by a third conversion in steady state, at a step where SIG against tap 16 moves by at most 0.02 LSB against a 5 ps run. The budget stands in `signoff/pending`. A clean-clone run of `.ci/run` on this circuit (commit 93cd048, empty HOME) took 90 minutes on the eight cores (5,422 s; the converter's `signoff run` 85 minutes of it), ending in SIGNOFF OPEN for pundel and SIGNOFF PASS for pundel_lines. For its first 20 minutes one other simulation shared the machine.
 
 ## Files
 

@@ -282,6 +282,16 @@ Ramp too short for the gain at slow_cold
    (latch 31 never flipped). The ramp must reach about +-19 LSB. Not fixed
    yet; the row stands in ``signoff/pending``.
 
+Overrange read as code 31 at typical
+   The independent review ran the converter core at -200 mV on the
+   +-50 mV range with a 10 ps step and found the signal edge at SEND 64 ps
+   to 506 ps before the same conversion's CLR, so SIG was cleared after it
+   was set and the code read 31. Overrange drives VC to 1.09 V and VCN to
+   0.08 V, far past their windows, and the edges spread over nearly a whole
+   period between -200 mV at typical and +200 mV at slow_cold. Not fixed
+   yet: it needs a clamp on VC and VCN in overrange (doc/design_review.rst,
+   I1).
+
 Ends compressed at fast_hot
    With 74 units the transfer at fast_hot bent at both ends (0.6 code per
    LSB beyond 14 LSB against 0.95 mid-scale) and had 1.2 LSB of offset, so

@@ -139,7 +139,7 @@ Each bench is an ngspice deck in `bench/`. The decks write their waveforms and t
 | tapspacing | The extracted line array alone, both rows biased alike (signoff/pundel_lines.toml) | tap spacing and its spread, SEND against tap 16 |
 | latch, frontend, unitdelay | Block characterization, run by hand and at the crossed corners; no row uses them | sampling offset, VC and VCN windows, unit delay |
 
-**Steady state.** A static figure is never read on the first conversions after an operating point, because the lines, VREF and the front end's outputs carry the previous conversions' disturbances only in steady state. Each level is read by the first conversion launched at that level after two others, and the level changes only after that conversion's signal edge has left the line. The measurement code finds the held levels in the input waveform and refuses a level that breaks the rule, so a deck can be retimed without touching the code. In func, a conversion counts as settled only if the input has held for 20 ns before its mid-line time and until its signal edge has left the line, and never within 50 ns of the operating point.
+**Steady state.** A static figure is never read on the first conversions after an operating point, because the lines, VREF and the front end's outputs carry the previous conversions' disturbances only in steady state. Each level is read by the first conversion launched at that level after two others, and the level changes only after that conversion's signal edge has left the line. The measurement code finds the held levels in the input waveform and refuses a level that breaks the rule, so a deck can be retimed without touching the code. Two benches do not meet the 50 ns warm-up rule yet: offset reads the conversion launched 20.7 ns after the operating point (the third, after two at the same level), and power averages the supply current from 35 ns to 55 ns. Both are listed in `signoff/pending`. In func, a conversion counts as settled only if the input has held for 20 ns before its mid-line time and until its signal edge has left the line, and never within 50 ns of the operating point.
 
 **func.** The input and RNG go through these steps, each change 0.5 ns before a clock edge. Each level lasts 40 ns.
 

@@ -20,6 +20,11 @@ csig sig 0 60f
 
 xdut vdd 0 tap sig vref q pundel_latch
 cq q 0 2f
+
+* Q is started low for every run, because the operating point can leave the
+* set-reset latch in either state, and a 1 must then come from a decision.
+.ic v(q)=0
+
 .csparam half={vdd/2}
 .csparam supply={vdd}
 

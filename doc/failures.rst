@@ -180,6 +180,13 @@ Latch offset estimate on the wrong side
    estimate is now the median of the best split points, which puts it between
    such a pair.
 
+Comparator bench read the latch's starting state
+   At slow_cold_rbcs and sf the operating point left the comparator's
+   set-reset latch with Q high, so every late SIG read 1 without a decision
+   and Q never rose, which left the resolve time with nothing to measure. The
+   bench now starts Q low with ``.ic``. The comparator resolves at every
+   corner (150 ps sampling, 510 ps resolve at slow_cold and slow_cold_rbcs).
+
 Measures of the control block could not read vdd
    ``meas ... when v(x)='vdd/2'`` fails inside a .control block, where the
    deck's parameters are unknown. The benches now write their waveforms and

@@ -60,12 +60,16 @@ The rows that are not met stand in `signoff/pending` with their best figures, to
 | typ_hot_low | 1.65 us | −12.0 dB | −10 mV | 50 ps, 212 ps | 169.8 ps, 0.26 % |
 | fast_hot_low | 1.15 us | −12.9 dB | −10 mV | 30 ps, 159 ps | 139.3 ps, 0.30 % |
 | fast_cold_low | 0 us | −4.9 dB | +22 mV | 50 ps, 189 ps | 128.9 ps, 1.44 % |
-| slow_cold_rbcs | 1.30 us | −6.8 dB | +12 mV | no figure | 196.0 ps, 0.28 % |
+| slow_cold_rbcs | 1.30 us | −6.8 dB | +12 mV | 150 ps, 510 ps | 196.0 ps, 0.28 % |
 | fast_hot_rwcs | 0 us | −4.6 dB | +17 mV | 30 ps, 128 ps | 104.7 ps, 1.54 % |
-| sf | 0 us | −4.4 dB | −22 mV | no figure | 134.0 ps, 0.66 % |
+| sf | 0 us | −4.4 dB | −22 mV | 90 ps, 243 ps | 134.0 ps, 0.66 % |
 | fs | 0 us | −5.2 dB | +66 mV | 50 ps, 192 ps | 132.9 ps, 0.47 % |
 
-What failed: start-up takes 2.05 us at slow_hot against 2 us, the INP device leaves saturation at −FS on ±50 mV at the hot corners at 1.08 V and at sf, and the comparator bench gave no figure at slow_cold_rbcs and sf. Each stands in `signoff/pending`. The converter core's offset bench has not been run at the crossed corners yet.
+What failed: start-up takes 2.05 us at slow_hot against 2 us, and the INP device leaves saturation at −FS on ±50 mV at the hot corners at 1.08 V and at sf. Each stands in `signoff/pending`.
+
+The start-up figure is not a slow start. On the 1 ms ramp the core is running well before the end (17.4 uA at 0.97 V at slow_hot), and its current simply follows the supply up to the last step. At 1.08 V the NMOS under PB has only 0.126 V of Vds and leaves saturation, so the core current moves 2.5 % for 1 % of supply at slow_hot (2.2 to 2.4 at typ_hot_low, fast_hot_low and slow_cold_rbcs, below 2 elsewhere). Any corner above 2 misses the 2 % band when the supply enters its 1 % band, and the start-up branch, which carries less than 10 nA once the core runs, cannot change that. The fix belongs to the core (see "Core current followed the supply" in `doc/failures.rst`).
+
+The comparator has no passives, so slow_cold_rbcs gives exactly the slow_cold figures (and fast_hot_rwcs the fast_hot ones). Its testbench starts Q low in every run, because the operating point had left the set-reset latch set at slow_cold_rbcs and sf, where a 1 then needed no decision and the resolve time had no edge to measure. The converter core's offset bench has not been run at the crossed corners yet.
 
 ## Commands
 

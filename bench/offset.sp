@@ -14,7 +14,8 @@ vrange rngcmd 0 1
 + v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29)
 + v(tap30) v(tap31)
 
-* The third conversion reads the level, up to its capture clock 109 units after launch
+* The sixth conversion reads the level, the first launched 50 ns or more after
+* the operating point; the run ends at its capture clock, 109 units after launch.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -23,7 +24,7 @@ let unit = 0.135n
 if supply < 1.14
   let unit = 0.2n
 end
-let tstop = first + 2*period + 109*unit
+let tstop = first + 5*period + 109*unit
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

@@ -6,7 +6,7 @@
 .include ip/pundel.spice
 
 * A ramp over the +-50 mV range keeps the encoder busy.
-vinput vcmd 0 pwl(0 -0.05 55n 0.05)
+vinput vcmd 0 pwl(0 -0.05 80n 0.05)
 vrange rngcmd 0 1
 vreset rstcmd 0 pwl(0 0 1n 0 1.1n 1)
 vsupply vsupply 0 {vdd}
@@ -16,8 +16,8 @@ xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 .option klu trtol=20
 .save i(vsupply)
 
-* Average over two clock periods after three conversions
-.tran 39.7p 55n
-.meas tran supply_current avg i(vsupply) from=35n to=55n
+* Average over two clock periods after the 50 ns warm-up
+.tran 39.7p 80n
+.meas tran supply_current avg i(vsupply) from=60n to=80n
 .meas tran power_mw param='-supply_current*vdd*1000'
 .end

@@ -263,7 +263,10 @@ Codes after the operating point
    a few millivolts, which the front end takes about 40 ns to recover. The
    measurement code now holds the conversions of the first 50 ns after the
    operating point only to their own arrival times, and func holds its
-   first level for 65 ns.
+   first level for 65 ns. offset still read its third conversion, 20.7 ns
+   after the operating point, which at slow_cold (no mismatch) sits 1.8 LSB
+   away from the seventh. A static level is now read only by a conversion
+   launched 50 ns or more into the run, so offset reads its sixth.
 
 Slow settling at fast_hot
    settle50 at fast_hot read 1.25 LSB off the settled code 20 ns after a
@@ -286,8 +289,10 @@ Ramp too short for the gain at slow_cold
    transitions 1 to 6 and 26 to 31 for gain errors up to about 10 %. With
    -9.5 % at slow_cold and 0.8 LSB of offset, transition 31 lies past
    +17 LSB, and a run at a 29.7 ps step read codes 30 and 31 as missing
-   (latch 31 never flipped). The ramp must reach about +-19 LSB. Not fixed
-   yet; the row stands in ``signoff/pending``.
+   (latch 31 never flipped). The ramps now run from -19.5 to -8.5 LSB and
+   from +8.5 to +19.5 LSB at a 29.7 ps step, since 39.7 ps stopped on
+   'timestep too small' at slow_cold, and a run at slow_cold found latch 31
+   flipping at +17.64 LSB and no missing code.
 
 Overrange read as code 31 at typical
    The independent review ran the converter core at -200 mV on the

@@ -5,14 +5,10 @@ import dataclasses
 import numpy as np
 
 from .conversion import TAPS, code_range, offset_pairs, predicted_bits, sampling_offset
+from .levels import WARMUP
 from .waves import WaveError, at, crossings, signal
 
 SETTLE = 20e-9
-# The operating point is not a steady state: once the lines run, their kicks
-# move VC against VCREF for some tens of ns (3 LSB low 40 ns after it at
-# slow_cold in the second cut's func run), so conversions whose middle comes
-# in the first 50 ns are held only to their own arrival times.
-WARMUP = 50e-9
 
 
 @dataclasses.dataclass

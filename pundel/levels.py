@@ -10,6 +10,13 @@ from .waves import WaveError
 # were launched at the same level.
 PRECEDING = 2
 
+# The operating point is not a steady state: once the lines run, their kicks
+# move VC against VCREF for some tens of ns (3 LSB low 40 ns after it at
+# slow_cold in the second cut's func run, 1.8 LSB on offset's third
+# conversion at slow_cold), so no conversion launched in the first 50 ns reads
+# a level.
+WARMUP = 50e-9
+
 
 @dataclasses.dataclass
 class Level:
@@ -32,29 +39,31 @@ def held(time, command, shortest=5e-9, tolerance=1e-6):
     return found
 
 
-def reading(conversions, level, preceding=PRECEDING):
+def reading(conversions, level, preceding=PRECEDING, warmup=WARMUP):
     """The conversion that reads a held level.
 
     It is the last conversion launched at the level after at least
     `preceding` others whose signal edge (SIG) came before the level ended,
-    so that a level held longer, such as the first one after the operating
-    point, is read as late as it allows. None if there is no such
-    conversion, which means the deck's schedule broke the rule.
+    and launched `warmup` or more after the run's start, so that a level held
+    longer, such as the first one after the operating point, is read as late
+    as it allows. None if there is no such conversion, which means the deck's
+    schedule broke the rule.
     """
     inside = [item for item in conversions if level.start <= item.launch <= level.end]
-    candidates = [item for item in inside[preceding:] if np.isfinite(item.sig) and item.sig < level.end]
+    candidates = [item for item in inside[preceding:]
+                  if np.isfinite(item.sig) and item.sig < level.end and item.launch >= warmup]
     return candidates[-1] if candidates else None
 
 
-def readings(conversions, levels, preceding=PRECEDING):
+def readings(conversions, levels, preceding=PRECEDING, warmup=WARMUP):
     """The reading conversion of every level, or an error naming the first level that has none."""
     found = []
     for level in levels:
-        item = reading(conversions, level, preceding)
+        item = reading(conversions, level, preceding, warmup)
         if item is None:
             raise WaveError(f"the level {level.value * 1e3:+.3f} mV from {level.start * 1e9:.2f} ns to "
-                            f"{level.end * 1e9:.2f} ns has no conversion launched after {preceding} others "
-                            f"whose signal edge came before the level ended")
+                            f"{level.end * 1e9:.2f} ns has no conversion launched {warmup * 1e9:.0f} ns or more "
+                            f"into the run after {preceding} others whose signal edge came before the level ended")
         found.append(item)
     return found
 

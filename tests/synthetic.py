@@ -36,22 +36,30 @@ def launches(count):
     return FIRST + PERIOD * np.arange(count)
 
 
-def staircase(levels, lsb, periods=4, lag=17.5e-9):
+def staircase(levels, lsb, periods=4, lag=17.5e-9, warmup=3):
     """Inputs of each conversion and the command of a staircase read by each level's third conversion.
 
     levels are in LSB; each holds for `periods` conversions (a number or one
-    per level), and the command changes `lag` after the reading conversion's
-    launch. Returns (inputs in volts, command breakpoints).
+    per level), the first for `warmup` more, as the decks hold it past the
+    warm-up after the operating point, and the command changes `lag` after
+    the reading conversion's launch. Returns (inputs in volts, command
+    breakpoints).
     """
-    periods = np.broadcast_to(periods, len(levels))
+    periods = np.broadcast_to(periods, len(levels)).copy()
+    periods[0] += warmup
     inputs, command, start = [], [(0.0, levels[0] * lsb)], 0
     for index, (level, count) in enumerate(zip(levels, periods)):
         inputs += [level * lsb] * int(count)
         if index + 1 < len(levels):
-            moment = FIRST + (start + 2) * PERIOD + lag
+            moment = FIRST + (start + int(count) - 2) * PERIOD + lag
             command += [(moment, level * lsb), (moment + 0.2e-9, levels[index + 1] * lsb)]
         start += int(count)
     return inputs, command
+
+
+def readers(levels, periods=4, warmup=3):
+    """Index of each level's reading conversion in a staircase()."""
+    return [warmup + periods * index + 2 for index in range(len(levels))]
 
 
 def run(vins, lsb=3.125e-3, gain=1.0, late_output=0, swap_bits=False, skew=None, settle_gap=None,

@@ -26,8 +26,9 @@ def supply(monkeypatch):
 def staircase_run(folder, lsb=12.5e-3, gain=1.1, disturb=0.0, extra=3, **options):
     """A dnl staircase in which the two conversions before each reading one and the one after are off by `disturb` LSB."""
     vins, command = synthetic.staircase(LEVELS, lsb, **options)
+    readers = synthetic.readers(LEVELS)
     for index in range(len(vins)):
-        if index % 4 != 2:
+        if index not in readers:
             vins[index] += disturb * lsb
     waves, _ = synthetic.run(vins, lsb=lsb, gain=gain, command=command, extra=extra)
     synthetic.write(folder / "waves.txt", waves)
@@ -57,7 +58,7 @@ def test_dnl_post_reads_only_the_third_conversion_of_each_level(tmp_path, capsys
 def test_dnl_post_fails_when_a_level_changes_while_its_edge_is_in_the_line(tmp_path, capsys):
     staircase_run(tmp_path, lag=14e-9)
     assert post.main(["dnl200", "--folder", str(tmp_path)]) == 1
-    assert "has no conversion launched after 2 others" in capsys.readouterr().out
+    assert "after 2 others whose signal edge came before the level ended" in capsys.readouterr().out
 
 
 def test_dnl_post_fails_when_the_levels_do_not_bracket_the_end_transitions(tmp_path):
@@ -69,7 +70,7 @@ def test_dnl_post_headroom_on_the_outer_levels(tmp_path, capsys):
     waves = staircase_run(tmp_path)
     time = waves["time"]
     # the INP device's source sags during the reading conversion at -16 LSB only
-    reading = synthetic.FIRST + (4 * 1 + 2) * synthetic.PERIOD
+    reading = synthetic.FIRST + synthetic.readers(LEVELS)[1] * synthetic.PERIOD
     waves["sp"] = np.where((time > reading + 2e-9) & (time < reading + 3e-9), 0.62, waves["sp"])
     # and outside every reading conversion, where it does not count
     waves["sn"] = np.where((time > reading + 25e-9) & (time < reading + 26e-9), 0.1, waves["sn"])
@@ -148,13 +149,14 @@ def test_settle_post_fails_on_a_garbled_file(tmp_path):
 
 # offset
 
-def offset_run(folder, shift, gain, first_off=0.0, levels=1):
+def offset_run(folder, shift, gain, first_off=0.0, levels=1, count=6):
+    """Conversions at zero input, one every 10 ns from 1 ns; the first four are off by `first_off` LSB."""
     lsb = 3.125e-3
-    vins = [0.0] * 5
-    vins[0] += first_off * lsb
-    vins[1] += first_off * lsb
+    vins = [0.0] * count
+    for index in range(min(4, count)):
+        vins[index] += first_off * lsb
     command = [(0, 0.0)] if levels == 1 else [(0, 0.0), (38.5e-9, 0.0), (39.5e-9, 4 * lsb)]
-    waves, _ = synthetic.run(vins, lsb=lsb, gain=gain, sig_shift=shift, command=command, extra=0)
+    waves, _ = synthetic.run(vins, lsb=lsb, gain=gain, sig_shift=shift, command=command, extra=2)
     synthetic.write(folder / "waves.txt", waves)
 
 
@@ -171,6 +173,12 @@ def test_offset_post_reads_the_last_conversion_not_the_first(tmp_path, capsys):
     offset_run(tmp_path, 50e-12, 1.0, first_off=2.0)
     assert post.main(["offset", "--folder", str(tmp_path)]) == 0
     assert figures(capsys)["offset_mv"] == pytest.approx(-1.5625, abs=0.01)
+
+
+def test_offset_post_refuses_a_reading_inside_the_warm_up(tmp_path, capsys):
+    offset_run(tmp_path, 0.0, 1.0, count=5)
+    assert post.main(["offset", "--folder", str(tmp_path)]) == 1
+    assert "50 ns or more into the run" in capsys.readouterr().out
 
 
 def test_offset_post_needs_one_level(tmp_path):

@@ -36,13 +36,13 @@ def test_held_levels_end_where_a_slow_ramp_starts():
 
 
 def test_reading_conversion_is_the_last_with_two_before_it_at_its_level():
-    # The first level changes while conversion 3 is in the line; the second
+    # The first level changes while conversion 6 is in the line; the second
     # holds to the end of the run, so its last conversion reads it.
     vins, command = synthetic.staircase([-3, 5], LSB)
     waves, _ = synthetic.run(vins, command=command)
     items = converted(waves)
     held = levels.held(waves["time"], waves["vcmd"])
-    assert [item.index for item in levels.readings(items, held)] == [2, 7]
+    assert [item.index for item in levels.readings(items, held)] == [5, 10]
 
 
 def test_level_that_changes_while_the_edge_is_in_the_line_has_no_reading():
@@ -53,6 +53,15 @@ def test_level_that_changes_while_the_edge_is_in_the_line_has_no_reading():
     assert levels.reading(items, held[0]) is None
     with pytest.raises(WaveError, match="-9.375 mV"):
         levels.readings(items, held)
+
+
+def test_no_conversion_reads_a_level_inside_the_warm_up():
+    # Three conversions at the level, the last launched 21 ns into the run
+    vins = [-3 * LSB] * 3
+    waves, _ = synthetic.run(vins, command=[(0, -3 * LSB)])
+    held = levels.held(waves["time"], waves["vcmd"])
+    assert levels.reading(converted(waves), held[0]) is None
+    assert levels.reading(converted(waves), held[0], warmup=0).index == 2
 
 
 def test_level_with_one_preceding_conversion_has_no_reading():

@@ -35,7 +35,7 @@ The figures are from one whole `signoff run signoff/pundel.toml` of this circuit
 | Bias core current after start-up | 21.8 uA (slow_cold) | at least 5 uA | yes | startup, schematic |
 | Largest bias loop gain | −4.4 dB (slow_cold) | −1 dB | yes | loop, schematic |
 | Second harmonic of the bow, −1 dBFS, ±50 mV | 0.29 LSB (slow_cold), 0.12 LSB at typ | 0.3 LSB | yes | dnl50, extracted array (project row) |
-| Missing codes 0 to 5 and 26 to 31 on a ramp, ±50 mV | no figure (2 in a separate run at 29.7 ps, transition 31 past the ramp's +17 LSB end) | 0 | no | ramp50 at slow_cold stopped at 17.3 ns (project row) |
+| Missing codes 0 to 5 and 26 to 31 on a ramp, ±50 mV | 0 | 0 | yes | ramp50 at slow_cold on the ±19.5 LSB ramp at 29.7 ps, separate run of 2026-12-21, extracted array (project row) |
 | Ringing at INN | 129 mV (fast_hot) | at least 80 mV | yes | recover, extracted array (project row) |
 | Codes after a ringing burst on a held input | 1.21 LSB (typ), 0.70 LSB at slow_cold, 0.80 LSB at fast_hot | 1 LSB | no | recover, extracted array (project row) |
 | Last latch change to CAPCLK | 672 ps (fast_hot) | at least 200 ps | yes | func, extracted array (project row) |
@@ -134,16 +134,16 @@ Each bench is an ngspice deck in `bench/`. The decks write their waveforms and t
 | func45, func55 | func's deck at 45 % and 55 % clock duty (`make duty`); no row uses them | as func |
 | recover | Converter core on held inputs: a ringing burst at zero after 90 ns, RNG to ±200 mV and back, a burst at +8 LSB | ring_mv, ring_error_lsb, rng_recovery_ns |
 | dnl50, dnl200 | Staircase of 15 levels (0, ±4, ±8, ±12, ±14, ±16, ±18, ±20 LSB) in one transient; transitions interpolated from the arrival times of each level's reading conversion | dnl_min_lsb, dnl_max_lsb, missing_codes, gain_error_pct, hd2_lsb, Vsd of both pair devices and of the tails |
-| ramp50 | Ramp of 0.5 LSB a conversion from −17 to −8.5 LSB and from +8.5 to +17 LSB on ±50 mV through the latches, slow_cold only | missing_codes from the latch bits |
+| ramp50 | Ramp of 0.5 LSB a conversion from −19.5 to −8.5 LSB and from +8.5 to +19.5 LSB on ±50 mV through the latches, slow_cold only | missing_codes from the latch bits |
 | settle50, settle200 | Full-scale step up and back down in one transient; the conversion whose signal edge is mid-line 20 ns after each step against the steady-state code of the level it stepped to | error_lsb, tau_vc_ns |
-| offset | Zero input on ±50 mV, read by the third conversion, 30 fixed-seed mismatch samples | offset_mv (input at transition 16, from arrival times) |
-| power | Whole circuit with the encoder as its synthesized kit-cell netlist, supply current over two periods | power_mw |
+| offset | Zero input on ±50 mV, read by the sixth conversion (the first launched 50 ns after the operating point), 30 fixed-seed mismatch samples | offset_mv (input at transition 16, from arrival times) |
+| power | Whole circuit with the encoder as its synthesized kit-cell netlist, supply current over two periods from 60 ns | power_mw |
 | startup | Bias loaded by the real front end (`bench/lib/bias_loads.spice`), supply ramps of 10 us and 1 ms | time_us, ibias_ua |
 | loop | Bias loop gain by Tian's method, loaded by the same front end | gain_db |
 | tapspacing | The extracted line array alone, both rows biased alike (signoff/pundel_lines.toml) | tap spacing and its spread, SEND against tap 16 |
 | latch, frontend, unitdelay | Block characterization, run by hand and at the crossed corners; no row uses them | sampling offset, VC and VCN windows, unit delay |
 
-**Steady state.** A static figure is never read on the first conversions after an operating point, because the lines, VREF and the front end's outputs carry the previous conversions' disturbances only in steady state. Each level is read by the first conversion launched at that level after two others, and the level changes only after that conversion's signal edge has left the line. The measurement code finds the held levels in the input waveform and refuses a level that breaks the rule, so a deck can be retimed without touching the code. Two benches do not meet the 50 ns warm-up rule yet: offset reads the conversion launched 20.7 ns after the operating point (the third, after two at the same level), and power averages the supply current from 35 ns to 55 ns. Both are listed in `signoff/pending`. In func, a conversion counts as settled only if the input has held for 20 ns before its mid-line time and until its signal edge has left the line, and never within 50 ns of the operating point.
+**Steady state.** A static figure is never read on the first conversions after an operating point, because the lines, VREF and the front end's outputs carry the previous conversions' disturbances only in steady state. Each level is read by the first conversion launched at that level after two others, and never by one launched in the first 50 ns after the operating point, and the level changes only after that conversion's signal edge has left the line. The measurement code finds the held levels in the input waveform and refuses a level that breaks the rule, so a deck can be retimed without touching the code. The warm-up matters: with offset's deck run on to its seventh conversion at slow_cold (no mismatch), SIG sat 2.03 tap spacings before tap 16 on the third conversion and 0.28 to 0.23 on the fifth to seventh. power averages the supply current from 60 ns to 80 ns, and a run at typical read 2.293 mA from 35 ns to 55 ns against 2.298 mA from 75 ns to 95 ns, so its figure barely depends on the window. In func, a conversion counts as settled only if the input has held for 20 ns before its mid-line time and until its signal edge has left the line, and never within 50 ns of the operating point.
 
 **func.** The input and RNG go through these steps, each change 0.5 ns before a clock edge. Each level lasts 40 ns.
 
@@ -161,7 +161,7 @@ A code error in func is a conversion whose D differs from the code predicted by 
 
 The recovery figures use each conversion's fractional code, the SIG edge against tap 16 in tap spacings. ring_error_lsb is the largest distance, over both bursts, of any conversion whose signal edge comes after the burst starts from the mean of the last two settled conversions before it. rng_recovery_ns is the time from the RNG edge at the pin to the launch of the first conversion from which every code up to the next event is within 1 LSB of the mean of the last two, worst of both edges. d_setup_ps and d_hold_ps run from the last change of any D bit to a rising DCLK edge and from that edge to the next change, least over the edges that read checked conversions.
 
-**Largest step.** Every arrival-time deck takes its largest step from the parameter `tmax`, so a reference run is `signoff sim signoff/pundel.toml BENCH --corner typ --at tmax=5p`. `make stepcheck BENCH=dnl50 STEP=19.7p` runs the deck at both steps and prints, through `python3 -m pundel.stepcheck`, the largest differences of tap spacing, of SIG against tap 16 and (dnl50, dnl200) of the transitions, with ngspice's iterations and CPU seconds for each run. The static staircases and offset run at 19.7 ps, where the tap spacing moved by at most 0.031 LSB and SIG against tap 16 by 0.02 LSB against 5 ps; func, recover, settle, ramp50 and power run at 39.7 ps. Both steps sit off the 10 ps grid of the clock and input edges, because a step that ends within a rounding error of an edge leaves a last step that ngspice stops on.
+**Largest step.** Every arrival-time deck takes its largest step from the parameter `tmax`, so a reference run is `signoff sim signoff/pundel.toml BENCH --corner typ --at tmax=5p`. `make stepcheck BENCH=dnl50 STEP=19.7p` runs the deck at both steps and prints, through `python3 -m pundel.stepcheck`, the largest differences of tap spacing, of SIG against tap 16 and (dnl50, dnl200) of the transitions, with ngspice's iterations and CPU seconds for each run. The static staircases and offset run at 19.7 ps, where the tap spacing moved by at most 0.031 LSB and SIG against tap 16 by 0.02 LSB against 5 ps; func, recover, settle and power run at 39.7 ps, and ramp50 at 29.7 ps, because at 39.7 ps it stopped on 'timestep too small' at the supply lead at slow_cold. For offset as it now runs (to the sixth conversion, typical, no mismatch), SIG against tap 16 read −0.209, −0.132 and −0.106 tap spacings at 5, 19.7 and 39.7 ps, and the 39.7 ps run took no less CPU time (286 s against 284 s), so offset stays at 19.7 ps. Both steps sit off the 10 ps grid of the clock and input edges, because a step that ends within a rounding error of an edge leaves a last step that ngspice stops on.
 
 ### Front end
 
@@ -248,7 +248,7 @@ CPU time of one run of each bench, from ngspice's own count (Total analysis time
 | settle200 | 39.7 ps | 10 min | 10 min | 11 min |
 | offset (30 samples) | 19.7 ps | 3.5 to 5.4 min each, 127 min in all | | |
 | recover | 39.7 ps | 18 min | 17 min | 20 min |
-| ramp50 | 39.7 ps | | stopped at 17.3 ns | |
+| ramp50 | 29.7 ps | | 33 min (separate run) | |
 | power | 39.7 ps | 10 min | | |
 | startup | | 1.4 min | 1.3 min | 1.4 min |
 | loop | | 0.2 s | 0.2 s | 0.2 s |

@@ -223,8 +223,8 @@ extracted layout.
        point.
      - Each level is read by a conversion preceded by two at the same level,
        and changes only after its signal edge has left the line. Conversions
-       of the first 50 ns after the operating point are never read as
-       settled. VREF has 3.7 pF on chip.
+       launched in the first 50 ns after the operating point never read a
+       level and are never counted as settled. VREF has 3.7 pF on chip.
      - dnl50, dnl200 and offset; settle reads its settled codes the same way;
        func prints VREF at the tap edges (0.569 V to 0.618 V at fast_hot).
    * - R19
@@ -234,7 +234,9 @@ extracted layout.
        held input.
      - recover prints ring_error_lsb, held to 1 LSB by a row of the project's
        own configuration: 0.70 and 0.80 LSB at slow_cold and fast_hot, but
-       1.21 LSB at typical, which stands in ``signoff/pending``.
+       1.21 LSB at typical, which stands in ``signoff/pending``. Three
+       attempts with an input filter are in doc/failures.rst ("Ringing
+       burst's own area").
    * - R20
      - S
      - D changed a clock-to-Q after DCLK rose, since DCLK copied CAPCLK.
@@ -317,8 +319,10 @@ signal end, the step before the present one.
        on 82 units, and an 80-unit line with CLR 26 units before its end
        leaves about 70 ps at typical, the size of the spread between two runs
        of the same deck. The fix is a clamp on VC and VCN in overrange, so
-       that the earliest and latest edges stay near those of full scale. The
-       case stands in ``signoff/pending``.
+       that the earliest and latest edges stay near those of full scale. An
+       overrange limit on the fold copies was built and run (doc/failures.rst,
+       "Overrange read as code 31 at typical"), but is not in the design yet.
+       The case stands in ``signoff/pending``.
      - The review's decks. func's -200 mV level does not resolve it, because
        its 39.7 ps step moves CLR by about 0.3 ns against SEND (19.7 ps with
        trtol 20 already does).

@@ -284,6 +284,43 @@ Slow settling at fast_hot
    typical, slow_cold and fast_hot: the step up at slow_cold is still over
    the limit and stands in ``signoff/pending``.
 
+Replica nodes kicked by a full-scale step
+   The 1.06 LSB at slow_cold is not xsa's headroom (64 mV of margin at
+   +FS). VC and VCN kick three static nodes through gate-drain overlap:
+   RMIRROR through xbn (23.5 fF), RFOLD through xsa (24.7 fF) and STEAL
+   through xst (157 fF, kicked by FOLD). These nodes take over 20 ns to
+   recover, and the error sits mostly on VCN, whose step has a time constant
+   of 5.3 ns to 5.8 ns at every corner against about 3 ns for VC. Pinning
+   them in a front-end test cut the step-up error from 0.98 to 0.23 LSB.
+   MIM capacitors from the output that swings the other way cancel each
+   kick (VC to RMIRROR, VCN to RFOLD, VCN to STEAL, 27 fF to 35 fF), and the
+   VCN step's time constant fell to 3.0 ns. Together with the input filter
+   and the overrange limit below, settle50 read 0.18, 0.98 and 0.60 LSB at
+   typical, slow_cold and fast_hot, but dnl50 at slow_cold then gave an
+   hd2 of 0.327 LSB against 0.3 (0.29 LSB before), with DNL of -0.08 to
+   +0.58 LSB and a gain error of -9.8 %. The changes are therefore not in
+   the design, and which of the three moved hd2 has not been run.
+
+Ringing burst's own area
+   recover reads 1.21 LSB at typical. The worst conversion is the one whose
+   flight the burst's first cycles cover: a damped sine that starts at zero
+   has a net area at INN of about 0.041 V ns, which over one 10.5 ns flight
+   is 1.24 LSB on +-50 mV. A filter of unity DC gain can only spread that
+   area over more conversions, and a sweep of the launch phase in a
+   front-end model kept the worst conversion at 1.15 LSB to 1.2 LSB at
+   typical and 1.33 LSB to 1.49 LSB at fast_hot, so the figure depends on
+   the burst's phase against the clock. Three attempts put a resistor in
+   front of each gate of the pair, together with the kick cancellation
+   above: 1.3 kohm (1.00 LSB at typical, settle50 0.76 LSB at slow_cold),
+   1.6 kohm (0.94 LSB, 0.88 LSB) and 2 kohm (0.75 LSB, 0.93 LSB, but
+   1.007 LSB at fast_hot). More resistance lowers the ringing error at
+   typical and raises settle50's error at slow_cold. Behind 2 kohm the
+   pair's gate no longer rings with the 1 nH lead, and the burst at INN
+   peaks at about 100 mV instead of 130 mV. With the overrange limit added
+   as well, recover read 0.81, 0.69 and 1.06 LSB at typical, slow_cold and
+   fast_hot. None of this is in the design (hd2, above), and the row stands
+   in ``signoff/pending``.
+
 Ramp too short for the gain at slow_cold
    ramp50 runs from -17 to -8.5 LSB and from +8.5 to +17 LSB, which covers
    transitions 1 to 6 and 26 to 31 for gain errors up to about 10 %. With
@@ -300,9 +337,28 @@ Overrange read as code 31 at typical
    to 506 ps before the same conversion's CLR, so SIG was cleared after it
    was set and the code read 31. Overrange drives VC to 1.09 V and VCN to
    0.08 V, far past their windows, and the edges spread over nearly a whole
-   period between -200 mV at typical and +200 mV at slow_cold. Not fixed
-   yet: it needs a clamp on VC and VCN in overrange (doc/design_review.rst,
-   I1).
+   period between -200 mV at typical and +200 mV at slow_cold, and no
+   position of CLR serves both ends. The fold current can fall only to
+   zero, about 1.25 FS below its zero-input value, but can rise to about
+   4.6 FS above it, so only the minus side needs a limit. A series limiter
+   in the fold copies was worked out and not simulated: with square-law
+   devices it either leaks into the transfer inside FS or limits too
+   softly. The limit that was built compares a small copy of the fold
+   current with a limit taken from the replica, and a PMOS diode takes the
+   excess, whose copies put it back into VCN and MIRROR, so VC and VCN stop
+   at about 1.4 FS and bend back to about 1.1 FS at -200 mV while FOLD
+   carries the whole fold current. It moves the levels inside FS by at most
+   0.7 mV (fast_hot) and costs about 30 uA. Two earlier versions were too
+   soft (a limit gated from RMIRROR left SEND 23 ps before CLR at typical
+   and moved the fast_hot windows by 2.25 mV; flat copies gave 219 ps to
+   299 ps after CLR). With the input filter and kick cancellation above,
+   -200 mV at typical read code 0 with SEND 80 ps to 513 ps after CLR
+   (10 ps step, converter core with schematic lines), and fast_hot at
+   1.32 V 306 ps to 710 ps, but -100 mV, near the limit's peak, left 154 ps
+   to 231 ps in steady state and the conversion launched 15 ns after the
+   operating point read 31. On that front end hd2 failed at slow_cold, so
+   the limit is not in the design yet and the case stands in
+   ``signoff/pending`` (doc/design_review.rst, I1).
 
 Ends compressed at fast_hot
    With 74 units the transfer at fast_hot bent at both ends (0.6 code per

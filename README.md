@@ -48,7 +48,7 @@ The figures are from one whole `signoff run signoff/pundel.toml` of this circuit
 
 Other figures of the same run, held to no row: hd2_lsb on ±200 mV is 0.07 LSB at typ and 0.28 LSB at slow_cold. tau of VC alone after a full-scale step is 3.4 ns at typ, 6.1 ns at slow_cold and 8.0 ns at fast_hot (the fit includes VC's ripple from the line); the 20 ns errors above include everything. VREF stays within 0.569 V to 0.618 V at the tap edges (fast_hot). The latches sample SIG 26 ps to 125 ps after their clock, which func takes from each run. The INP device keeps at least 0.14 V of Vsd at ±20 LSB on both ranges at every corner. After an RNG edge, every code is within 1 LSB of its settled value from the conversion launched 10.5 ns after the edge (rng_recovery_ns, worst of both edges and the three corners).
 
-The rows that are not met stand in `signoff/pending` with their best figures, together with the open cases of the independent review (doc/design_review.rst): at typical, −200 mV on the ±50 mV range can read as code 31, which func's step does not resolve.
+The rows that are not met stand in `signoff/pending` with their best figures, together with the open cases of the independent review (doc/design_review.rst): at typical, −200 mV on the ±50 mV range can read as code 31, which func's step does not resolve. A front end with an input filter, cancellation of its output stages' kicks and an overrange limit met the settling row at every corner and read −200 mV as code 0, but raised hd2 at slow_cold to 0.327 LSB, so it is not in the design (doc/failures.rst).
 
 ### Crossed corners
 
@@ -65,7 +65,7 @@ The rows that are not met stand in `signoff/pending` with their best figures, to
 | sf | 0 us | −4.4 dB | −22 mV | 90 ps, 243 ps | 134.0 ps, 0.66 % |
 | fs | 0 us | −5.2 dB | +66 mV | 50 ps, 192 ps | 132.9 ps, 0.47 % |
 
-What failed: start-up takes 2.05 us at slow_hot against 2 us, and the INP device leaves saturation at −FS on ±50 mV at the hot corners at 1.08 V and at sf. Each stands in `signoff/pending`.
+What failed: start-up takes 2.05 us at slow_hot against 2 us, and the INP device leaves saturation at −FS on ±50 mV at the hot corners at 1.08 V and at sf. A dnl50 run at slow_hot shows what that costs: the lower half of the transfer compresses (−16 LSB reads −13.3 and −20 LSB reads −15.0 tap spacings, while the upper half stays within 0.25 LSB), so transition 1 lies beyond the staircase and the run gives no DNL or gain figure. Each stands in `signoff/pending`.
 
 The start-up figure is not a slow start. On the 1 ms ramp the core is running well before the end (17.4 uA at 0.97 V at slow_hot), and its current simply follows the supply up to the last step. At 1.08 V the NMOS under PB has only 0.126 V of Vds and leaves saturation, so the core current moves 2.5 % for 1 % of supply at slow_hot (2.2 to 2.4 at typ_hot_low, fast_hot_low and slow_cold_rbcs, below 2 elsewhere). Any corner above 2 misses the 2 % band when the supply enters its 1 % band, and the start-up branch, which carries less than 10 nA once the core runs, cannot change that. The fix belongs to the core (see "Core current followed the supply" in `doc/failures.rst`).
 

@@ -5,14 +5,13 @@
 .include bench/lib/encoder_load.spice
 .include ip/pundel.spice
 
-.param lsb=3.125m tmax=29.7p
+.param lsb=3.125m tmax=39.7p
 
 * Ramps
-* 0.5 LSB a conversion from -19.5 to -8.5 LSB and from +8.5 to +19.5 LSB,
-* which cross transitions 1 to 6 and 26 to 31 for gain errors of up to 15 %
-* either way with 1 LSB of offset. Each ramp starts after two conversions at
-* its first level.
-vinput vcmd 0 pwl(0 {-19.5*lsb} 25n {-19.5*lsb} 245n {-8.5*lsb} 246n {8.5*lsb} 276n {8.5*lsb} 496n {19.5*lsb})
+* 0.5 LSB a conversion from -17 to -8.5 LSB and from +8.5 to +17 LSB, which
+* cross transitions 1 to 6 and 26 to 31 for gain errors of up to 10 % either
+* way. Each ramp starts after two conversions at its first level.
+vinput vcmd 0 pwl(0 {-17*lsb} 25n {-17*lsb} 195n {-8.5*lsb} 196n {8.5*lsb} 226n {8.5*lsb} 396n {17*lsb})
 vrange rngcmd 0 1
 vreset rstcmd 0 1
 vsupply vsupply 0 {vdd}
@@ -40,7 +39,7 @@ set wr_vecnames
 option numdgt=9
 
 * Up to the capture clock of the last conversion on the upper ramp at slow_cold
-let tstop = 520n
+let tstop = 420n
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p

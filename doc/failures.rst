@@ -326,10 +326,13 @@ Ramp too short for the gain at slow_cold
    transitions 1 to 6 and 26 to 31 for gain errors up to about 10 %. With
    -9.5 % at slow_cold and 0.8 LSB of offset, transition 31 lies past
    +17 LSB, and a run at a 29.7 ps step read codes 30 and 31 as missing
-   (latch 31 never flipped). The ramps now run from -19.5 to -8.5 LSB and
+   (latch 31 never flipped). A deck with ramps from -19.5 to -8.5 LSB and
    from +8.5 to +19.5 LSB at a 29.7 ps step, since 39.7 ps stopped on
-   'timestep too small' at slow_cold, and a run at slow_cold found latch 31
-   flipping at +17.64 LSB and no missing code.
+   'timestep too small' at slow_cold, found latch 31 flipping at +17.64 LSB
+   and no missing code in a separate run. It takes 33 to 40 CPU-minutes and
+   sign-off starts it last, which took a clean-clone .ci/run past 120
+   minutes, so CI still runs the old deck and the row stands in
+   ``signoff/pending``.
 
 Overrange read as code 31 at typical
    The independent review ran the converter core at -200 mV on the

@@ -15,11 +15,11 @@ It does not compare voltages. A PMOS degenerated pair and a folded output stage 
 
 ## Results
 
-The figures are from one whole `signoff run signoff/pundel.toml` of this circuit on 2026-12-21 (every bench at typ, slow_cold and fast_hot, offset with 30 fixed-seed mismatch samples), with the line array simulated from its extracted layout (Magic's netlist with the varactors' drawn junctions) and the other blocks from their schematics. In that run func at typical stopped on 'timestep too small' at 26.8 ns; its typical figures come from a separate run of the same circuit at a 29.7 ps step, which the committed deck now takes at typical. The worst corner is given.
+The figures are from the `signoff run signoff/pundel.toml` of a clean-clone CI run of commit 5ec9344 on 2026-12-21 (every bench at typ, slow_cold and fast_hot, offset with 30 fixed-seed mismatch samples), with the line array simulated from its extracted layout (Magic's netlist with the varactors' drawn junctions) and the other blocks from their schematics. The worst corner is given.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| Wrong output codes, 100 MS/s, both ranges, typical | 0 | 0 | yes | func at 29.7 ps, extracted array |
+| Wrong output codes, 100 MS/s, both ranges, typical | 0 | 0 | yes | func (29.7 ps at typical), extracted array |
 | Wrong output codes, every corner | 0 | 0 | yes | func, extracted array |
 | DNL, ±50 mV | −0.07 to +0.48 LSB (slow_cold) | ±0.9 LSB | yes | dnl50, extracted array |
 | Missing codes, ±50 mV | 0 | 0 | yes | dnl50, extracted array |
@@ -29,13 +29,13 @@ The figures are from one whole `signoff run signoff/pundel.toml` of this circuit
 | Gain error, ±200 mV | −4.3 % (slow_cold), +0.7 % at typ, −0.2 % at fast_hot | ±15 % | yes | dnl200, extracted array |
 | Error 20 ns after a full-scale step, ±50 mV | 1.06 LSB (slow_cold), 0.27 LSB at typ, 0.55 LSB at fast_hot | 1 LSB | no | settle50, extracted array |
 | Error 20 ns after a full-scale step, ±200 mV | 0.56 LSB (slow_cold) | 1 LSB | yes | settle200, extracted array |
-| Input offset sigma, ±50 mV, typical | 2.20 mV (mean 2.53 mV) | 3.1 mV | yes | offset, 30 samples, extracted array |
-| Supply power, typical, 1.2 V, 100 MS/s | 2.75 mW | 3 mW | yes | power, extracted array |
+| Input offset sigma, ±50 mV, typical | 2.20 mV (mean 0.31 mV) | 3.1 mV | yes | offset, 30 samples read after the warm-up, extracted array |
+| Supply power, typical, 1.2 V, 100 MS/s | 2.71 mW | 3 mW | yes | power, averaged from 60 ns to 80 ns, extracted array |
 | Bias start-up time after 10 us and 1 ms ramps | 0 us | 2 us | yes | startup, schematic |
 | Bias core current after start-up | 21.8 uA (slow_cold) | at least 5 uA | yes | startup, schematic |
 | Largest bias loop gain | −4.4 dB (slow_cold) | −1 dB | yes | loop, schematic |
 | Second harmonic of the bow, −1 dBFS, ±50 mV | 0.29 LSB (slow_cold), 0.12 LSB at typ | 0.3 LSB | yes | dnl50, extracted array (project row) |
-| Missing codes 0 to 5 and 26 to 31 on a ramp, ±50 mV | 0 | 0 | yes | ramp50 at slow_cold on the ±19.5 LSB ramp at 29.7 ps, separate run of 2026-12-21, extracted array (project row) |
+| Missing codes 0 to 5 and 26 to 31 on a ramp, ±50 mV | no figure in CI (0 in a separate run of a ±19.5 LSB ramp at 29.7 ps) | 0 | no | ramp50 at slow_cold stops at 17.3 ns at 39.7 ps; the longer deck runs past CI's time (project row) |
 | Ringing at INN | 129 mV (fast_hot) | at least 80 mV | yes | recover, extracted array (project row) |
 | Codes after a ringing burst on a held input | 1.21 LSB (typ), 0.70 LSB at slow_cold, 0.80 LSB at fast_hot | 1 LSB | no | recover, extracted array (project row) |
 | Last latch change to CAPCLK | 672 ps (fast_hot) | at least 200 ps | yes | func, extracted array (project row) |
@@ -134,7 +134,7 @@ Each bench is an ngspice deck in `bench/`. The decks write their waveforms and t
 | func45, func55 | func's deck at 45 % and 55 % clock duty (`make duty`); no row uses them | as func |
 | recover | Converter core on held inputs: a ringing burst at zero after 90 ns, RNG to ±200 mV and back, a burst at +8 LSB | ring_mv, ring_error_lsb, rng_recovery_ns |
 | dnl50, dnl200 | Staircase of 15 levels (0, ±4, ±8, ±12, ±14, ±16, ±18, ±20 LSB) in one transient; transitions interpolated from the arrival times of each level's reading conversion | dnl_min_lsb, dnl_max_lsb, missing_codes, gain_error_pct, hd2_lsb, Vsd of both pair devices and of the tails |
-| ramp50 | Ramp of 0.5 LSB a conversion from −19.5 to −8.5 LSB and from +8.5 to +19.5 LSB on ±50 mV through the latches, slow_cold only | missing_codes from the latch bits |
+| ramp50 | Ramp of 0.5 LSB a conversion from −17 to −8.5 LSB and from +8.5 to +17 LSB on ±50 mV through the latches, slow_cold only | missing_codes from the latch bits |
 | settle50, settle200 | Full-scale step up and back down in one transient; the conversion whose signal edge is mid-line 20 ns after each step against the steady-state code of the level it stepped to | error_lsb, tau_vc_ns |
 | offset | Zero input on ±50 mV, read by the sixth conversion (the first launched 50 ns after the operating point), 30 fixed-seed mismatch samples | offset_mv (input at transition 16, from arrival times) |
 | power | Whole circuit with the encoder as its synthesized kit-cell netlist, supply current over two periods from 60 ns | power_mw |
@@ -161,7 +161,7 @@ A code error in func is a conversion whose D differs from the code predicted by 
 
 The recovery figures use each conversion's fractional code, the SIG edge against tap 16 in tap spacings. ring_error_lsb is the largest distance, over both bursts, of any conversion whose signal edge comes after the burst starts from the mean of the last two settled conversions before it. rng_recovery_ns is the time from the RNG edge at the pin to the launch of the first conversion from which every code up to the next event is within 1 LSB of the mean of the last two, worst of both edges. d_setup_ps and d_hold_ps run from the last change of any D bit to a rising DCLK edge and from that edge to the next change, least over the edges that read checked conversions.
 
-**Largest step.** Every arrival-time deck takes its largest step from the parameter `tmax`, so a reference run is `signoff sim signoff/pundel.toml BENCH --corner typ --at tmax=5p`. `make stepcheck BENCH=dnl50 STEP=19.7p` runs the deck at both steps and prints, through `python3 -m pundel.stepcheck`, the largest differences of tap spacing, of SIG against tap 16 and (dnl50, dnl200) of the transitions, with ngspice's iterations and CPU seconds for each run. The static staircases and offset run at 19.7 ps, where the tap spacing moved by at most 0.031 LSB and SIG against tap 16 by 0.02 LSB against 5 ps; func, recover, settle and power run at 39.7 ps, and ramp50 at 29.7 ps, because at 39.7 ps it stopped on 'timestep too small' at the supply lead at slow_cold. For offset as it now runs (to the sixth conversion, typical, no mismatch), SIG against tap 16 read −0.209, −0.132 and −0.106 tap spacings at 5, 19.7 and 39.7 ps, and the 39.7 ps run took no less CPU time (286 s against 284 s), so offset stays at 19.7 ps. Both steps sit off the 10 ps grid of the clock and input edges, because a step that ends within a rounding error of an edge leaves a last step that ngspice stops on.
+**Largest step.** Every arrival-time deck takes its largest step from the parameter `tmax`, so a reference run is `signoff sim signoff/pundel.toml BENCH --corner typ --at tmax=5p`. `make stepcheck BENCH=dnl50 STEP=19.7p` runs the deck at both steps and prints, through `python3 -m pundel.stepcheck`, the largest differences of tap spacing, of SIG against tap 16 and (dnl50, dnl200) of the transitions, with ngspice's iterations and CPU seconds for each run. The static staircases and offset run at 19.7 ps, where the tap spacing moved by at most 0.031 LSB and SIG against tap 16 by 0.02 LSB against 5 ps; func, recover, settle, ramp50 and power run at 39.7 ps; ramp50 stops there on 'timestep too small' at the supply lead at slow_cold, and runs through at 29.7 ps. For offset as it now runs (to the sixth conversion, typical, no mismatch), SIG against tap 16 read −0.209, −0.132 and −0.106 tap spacings at 5, 19.7 and 39.7 ps, and the 39.7 ps run took no less CPU time (286 s against 284 s), so offset stays at 19.7 ps. Both steps sit off the 10 ps grid of the clock and input edges, because a step that ends within a rounding error of an edge leaves a last step that ngspice stops on.
 
 ### Front end
 
@@ -237,23 +237,23 @@ These are the places where the design differs from the plan in `architecture.md`
 
 ## CPU time
 
-CPU time of one run of each bench, from ngspice's own count (Total analysis time), in the whole sign-off run of 2026-12-21. The machine's eight cores were shared with up to six other simulations during that run, so a run alone is faster.
+CPU time of one run of each bench, from ngspice's own count (Total analysis time), in the clean-clone CI run of commit 5ec9344 on 2026-12-21, where the eight cores ran only that job's simulations.
 
 | Bench | Largest step | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| func | 39.7 ps (29.7 ps at typ) | 52 min (separate run) | 23 min | 60 min |
-| dnl50 | 19.7 ps | 62 min | 67 min | 63 min |
-| dnl200 | 19.7 ps | 63 min | 67 min | 65 min |
-| settle50 | 39.7 ps | 6 min | 7 min | 12 min |
-| settle200 | 39.7 ps | 10 min | 10 min | 11 min |
-| offset (30 samples) | 19.7 ps | 3.5 to 5.4 min each, 127 min in all | | |
+| func | 39.7 ps (29.7 ps at typ) | 31 min | 21 min | 45 min |
+| dnl50 | 19.7 ps | 47 min | 49 min | 48 min |
+| dnl200 | 19.7 ps | 47 min | 49 min | 48 min |
+| settle50 | 39.7 ps | 6 min | 6 min | 6 min |
+| settle200 | 39.7 ps | 5 min | 5 min | 6 min |
+| offset (30 samples) | 19.7 ps | 4.3 to 5.8 min each, 158 min in all | | |
 | recover | 39.7 ps | 18 min | 17 min | 20 min |
-| ramp50 | 29.7 ps | | 33 min (separate run) | |
-| power | 39.7 ps | 10 min | | |
-| startup | | 1.4 min | 1.3 min | 1.4 min |
+| ramp50 | 39.7 ps | | stops at 17.3 ns; 33 min for the ±19.5 LSB deck at 29.7 ps (separate run) | |
+| power | 39.7 ps | 13 min | | |
+| startup | | 1.2 min | 1.1 min | 1.2 min |
 | loop | | 0.2 s | 0.2 s | 0.2 s |
 
-In all, the converter's benches take about 840 CPU-minutes, against the 300 CPU-minutes and 45 minutes on eight cores that R16 asks of the whole of CI. The six staircases alone take 390. Most of the cost is the PSP model's evaluation (about 28 ms for one iteration of the converter core), and the staircases are step-limited: each of their 15 levels must be read by a third conversion in steady state, at a step where SIG against tap 16 moves by at most 0.02 LSB against a 5 ps run. The budget stands in `signoff/pending`. A clean-clone run of `.ci/run` on this circuit (commit 93cd048, empty HOME) took 90 minutes on the eight cores (5,422 s; the converter's `signoff run` 85 minutes of it), ending in SIGNOFF OPEN for pundel and SIGNOFF PASS for pundel_lines. For its first 20 minutes one other simulation shared the machine.
+In all, the converter's benches take about 640 CPU-minutes without the longer ramp50 deck, against the 300 CPU-minutes and 45 minutes on eight cores that R16 asks of the whole of CI. The six staircases alone take 390. Most of the cost is the PSP model's evaluation (about 28 ms for one iteration of the converter core), and the staircases are step-limited: each of their 15 levels must be read by a third conversion in steady state, at a step where SIG against tap 16 moves by at most 0.02 LSB against a 5 ps run. The budget stands in `signoff/pending`. A clean-clone run of `.ci/run` on this circuit (commit 93cd048, empty HOME) took 90 minutes on the eight cores (5,422 s; the converter's `signoff run` 85 minutes of it), ending in SIGNOFF OPEN for pundel and SIGNOFF PASS for pundel_lines. For its first 20 minutes one other simulation shared the machine.
 
 ## Files
 

@@ -215,8 +215,8 @@ extracted layout.
      - 15 levels at most 4 LSB apart, 2 LSB apart within 4 LSB of both ends
        of the range, out to +-20 LSB; a ramp of 0.5 LSB a conversion through
        the latches at both ends.
-     - dnl50 and dnl200; ramp50 at slow_cold, held to no missing code by a
-       row of the project's own configuration.
+     - dnl50 and dnl200; ramp50low and ramp50high at slow_cold, each held
+       to no missing code by a row of the project's own configuration.
    * - R18
      - S
      - Static figures came from the first conversion after an operating

@@ -329,10 +329,10 @@ Ramp too short for the gain at slow_cold
    (latch 31 never flipped). A deck with ramps from -19.5 to -8.5 LSB and
    from +8.5 to +19.5 LSB at a 29.7 ps step, since 39.7 ps stopped on
    'timestep too small' at slow_cold, found latch 31 flipping at +17.64 LSB
-   and no missing code in a separate run. It takes 33 to 40 CPU-minutes and
+   and no missing code in a separate run. It took 33 to 40 CPU-minutes, and
    sign-off starts it last, which took a clean-clone .ci/run past 120
-   minutes, so CI still runs the old deck and the row stands in
-   ``signoff/pending``.
+   minutes. The two ramps are now two benches, ramp50low and ramp50high,
+   which run side by side.
 
 Overrange read as code 31 at typical
    The independent review ran the converter core at -200 mV on the

@@ -16,7 +16,7 @@ from .waves import WaveError, at, crossings, read, signal
 
 VREF = 0.6
 LSB = {"dnl50": 3.125e-3, "dnl200": 12.5e-3, "settle50": 3.125e-3, "settle200": 12.5e-3,
-       "offset": 3.125e-3, "ramp50": 3.125e-3}
+       "offset": 3.125e-3, "ramp50low": 3.125e-3, "ramp50high": 3.125e-3}
 SETTLE = 20e-9
 
 
@@ -214,30 +214,28 @@ def offset(folder, lsb):
     figure("offset_mv", (held[0].value - found * lsb) * 1e3)
 
 
-def ramp(folder, lsb):
-    """Missing codes at both ends of the range, from the latch bits of a slow ramp."""
+def ramp(folder, lsb, latches):
+    """Missing codes between the given latches, from their bits on one slow ramp."""
     waves, converted, _ = run(folder)
     time, command = waves["time"], signal(waves, "vcmd")
     middles = np.array([(item.launch + item.taps[conversion.TAPS // 2]) / 2 for item in converted])
     inputs = at(time, command, middles)
     bits = np.array([item.bits for item in converted])
     segments = transfer.ramp_segments(inputs, lsb)
-    if len(segments) != 2:
-        raise WaveError(f"the ramp run needs a ramp at each end of the range, not {len(segments)}")
-    missing = []
-    for segment, latches in zip(sorted(segments, key=lambda part: inputs[part].mean()), (range(1, 7), range(26, 32))):
-        result = transfer.ramp_missing(bits[segment], latches)
-        for latch, flip in result.flips.items():
-            where = "never" if flip is None else f"at {inputs[segment][flip] / lsb:+.2f} LSB"
-            print(f"latch {latch:2d} flips {where}")
-        missing += result.missing
-    print("missing codes: " + (" ".join(str(code) for code in missing) or "none"))
-    figure("missing_codes", len(missing))
+    if len(segments) != 1:
+        raise WaveError(f"the ramp run needs one slow ramp, not {len(segments)}")
+    segment = segments[0]
+    result = transfer.ramp_missing(bits[segment], latches)
+    for latch, flip in result.flips.items():
+        where = "never" if flip is None else f"at {inputs[segment][flip] / lsb:+.2f} LSB"
+        print(f"latch {latch:2d} flips {where}")
+    print("missing codes: " + (" ".join(str(code) for code in result.missing) or "none"))
+    figure("missing_codes", len(result.missing))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "recover", "settle50", "settle200", "offset", "ramp50"])
+    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "recover", "settle50", "settle200", "offset", "ramp50low", "ramp50high"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -249,8 +247,10 @@ def main(argv=None):
             settle(args.folder)
         elif args.bench == "offset":
             offset(args.folder, LSB[args.bench])
-        elif args.bench == "ramp50":
-            ramp(args.folder, LSB[args.bench])
+        elif args.bench == "ramp50low":
+            ramp(args.folder, LSB[args.bench], range(1, 7))
+        elif args.bench == "ramp50high":
+            ramp(args.folder, LSB[args.bench], range(26, 32))
         else:
             dnl(args.folder, LSB[args.bench])
     except WaveError as error:

@@ -186,40 +186,77 @@ def test_offset_post_needs_one_level(tmp_path):
     assert post.main(["offset", "--folder", str(tmp_path)]) == 1
 
 
-# ramp50
+# ramp50low, ramp50high
 
-def ramp_run(folder, latch_skew=None, rate=0.5):
+def ramp_run(folder, first, last, latch_skew=None, rate=0.5, hold=30e-9, count=26):
     lsb = 3.125e-3
-    command = [(0, -18.5 * lsb), (20e-9, -18.5 * lsb), (20e-9 + 10.5 / rate * 10e-9, -8 * lsb),
-               (231e-9, 8 * lsb), (261e-9, 8 * lsb), (261e-9 + 10.5 / rate * 10e-9, 18.5 * lsb)]
+    command = [(0, first * lsb), (hold, first * lsb), (hold + (last - first) / rate * 10e-9, last * lsb)]
     moments, values = zip(*command)
-    count = 47
     vins = list(np.interp(synthetic.middle(synthetic.launches(count)), moments, values))
     waves, _ = synthetic.run(vins, lsb=lsb, command=command, latch_skew=latch_skew)
     synthetic.write(folder / "waves.txt", waves)
 
 
-def test_ramp_post_clean_ramp_has_no_missing_codes(tmp_path, capsys):
-    ramp_run(tmp_path)
-    assert post.main(["ramp50", "--folder", str(tmp_path)]) == 0
-    assert figures(capsys)["missing_codes"] == 0
-
-
-@pytest.mark.parametrize("taps, expected", [([3], 1), ([28], 1), ([3, 28], 2)])
-def test_ramp_post_late_latch_misses_the_code_below_it(tmp_path, capsys, taps, expected):
-    skew = np.zeros(31)
-    for tap in taps:
-        skew[tap - 1] = 1.3 * synthetic.UNIT
-    ramp_run(tmp_path, latch_skew=skew)
-    assert post.main(["ramp50", "--folder", str(tmp_path)]) == 0
+@pytest.mark.parametrize("bench, first, last", [("ramp50low", -19.5, -8.5), ("ramp50high", 8.5, 19.5)])
+def test_ramp_post_clean_ramp_has_no_missing_codes(tmp_path, capsys, bench, first, last):
+    ramp_run(tmp_path, first, last)
+    assert post.main([bench, "--folder", str(tmp_path)]) == 0
     output = capsys.readouterr().out
-    assert f"missing_codes = {expected}" in output
-    assert "missing codes: " + " ".join(str(tap) for tap in taps) in output
+    assert "missing_codes = 0" in output
+    assert "flips never" not in output
+
+
+@pytest.mark.parametrize("bench, first, last, tap", [("ramp50low", -19.5, -8.5, 3), ("ramp50high", 8.5, 19.5, 28)])
+def test_ramp_post_late_latch_misses_the_code_below_it(tmp_path, capsys, bench, first, last, tap):
+    skew = np.zeros(31)
+    skew[tap - 1] = 1.3 * synthetic.UNIT
+    ramp_run(tmp_path, first, last, latch_skew=skew)
+    assert post.main([bench, "--folder", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "missing_codes = 1" in output
+    assert f"missing codes: {tap}" in output
+
+
+def test_ramp_post_reads_only_its_own_end(tmp_path, capsys):
+    skew = np.zeros(31)
+    skew[27] = 1.3 * synthetic.UNIT
+    ramp_run(tmp_path, -19.5, -8.5, latch_skew=skew)
+    assert post.main(["ramp50low", "--folder", str(tmp_path)]) == 0
+    assert "missing_codes = 0" in capsys.readouterr().out
+
+
+def test_ramp_post_ramp_short_of_full_scale_misses_the_top_code(tmp_path, capsys):
+    ramp_run(tmp_path, 8.5, 14.0, count=15)
+    assert post.main(["ramp50high", "--folder", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "missing codes: " in output and "31" in output.split("missing codes: ")[1]
+    assert "flips never" in output
+
+
+def test_ramp_post_wrong_end_misses_every_code(tmp_path, capsys):
+    ramp_run(tmp_path, 8.5, 19.5)
+    assert post.main(["ramp50low", "--folder", str(tmp_path)]) == 0
+    assert "missing_codes = 0" not in capsys.readouterr().out
 
 
 def test_ramp_post_fails_on_a_steep_ramp(tmp_path):
-    ramp_run(tmp_path, rate=1.0)
-    assert post.main(["ramp50", "--folder", str(tmp_path)]) == 1
+    ramp_run(tmp_path, -19.5, -8.5, rate=1.0, count=16)
+    assert post.main(["ramp50low", "--folder", str(tmp_path)]) == 1
+
+
+def test_ramp_post_fails_on_two_ramps(tmp_path):
+    lsb = 3.125e-3
+    command = [(0, -19.5 * lsb), (30e-9, -19.5 * lsb), (250e-9, -8.5 * lsb), (251e-9, 8.5 * lsb),
+               (281e-9, 8.5 * lsb), (501e-9, 19.5 * lsb)]
+    moments, values = zip(*command)
+    vins = list(np.interp(synthetic.middle(synthetic.launches(50)), moments, values))
+    waves, _ = synthetic.run(vins, lsb=lsb, command=command)
+    synthetic.write(tmp_path / "waves.txt", waves)
+    assert post.main(["ramp50low", "--folder", str(tmp_path)]) == 1
+
+
+def test_ramp_post_fails_without_waves(tmp_path):
+    assert post.main(["ramp50high", "--folder", str(tmp_path)]) == 1
 
 
 # func

@@ -1,26 +1,27 @@
-* PUNDEL missing codes at both ends of the +-50 mV range, from the latches on a slow ramp
+* PUNDEL missing codes at the low end of the +-50 mV range, from the latches on a slow ramp
 .include bench/lib/supply.spice
 .include bench/lib/sense.spice
 .include bench/lib/testbench.spice
 .include bench/lib/encoder_load.spice
 .include ip/pundel.spice
 
-.param lsb=3.125m tmax=39.7p
+.param lsb=3.125m tmax=29.7p low=-19.5 high=-8.5
 
-* Ramps
-* 0.5 LSB a conversion from -17 to -8.5 LSB and from +8.5 to +17 LSB, which
-* cross transitions 1 to 6 and 26 to 31 for gain errors of up to 10 % either
-* way. Each ramp starts after two conversions at its first level.
-vinput vcmd 0 pwl(0 {-17*lsb} 25n {-17*lsb} 195n {-8.5*lsb} 196n {8.5*lsb} 226n {8.5*lsb} 396n {17*lsb})
+* Ramp
+* 0.5 LSB a conversion over 11 LSB after three conversions at the first
+* level. From -19.5 to -8.5 LSB it crosses transitions 1 to 6, and ramp50high
+* crosses 26 to 31 from +8.5 to +19.5 LSB, for gain errors of up to 15 %
+* either way with 1 LSB of offset.
+vinput vcmd 0 pwl(0 {low*lsb} 30n {low*lsb} 250n {high*lsb})
 vrange rngcmd 0 1
 vreset rstcmd 0 1
 vsupply vsupply 0 {vdd}
 xtb vcmd rngcmd rstcmd vsupply vdd inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel_environment first=0.5n
 xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 
-* A 40 ps step moves SIG against the taps by under 0.1 LSB against a 5 ps
-* run, which no figure here is near; the looser truncation error keeps the
-* solver from rejecting steps on every edge.
+* At a 39.7 ps step the run stops on 'timestep too small' at the supply
+* lead at slow_cold, so the ramps run at 29.7 ps. The looser truncation
+* error keeps the solver from rejecting steps on every edge.
 .option klu trtol=20
 .csparam tmax={tmax}
 .save v(vcmd) v(xdut.launch) v(xdut.capclk) v(xdut.sig)
@@ -38,12 +39,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* Up to the capture clock of the last conversion on the upper ramp at slow_cold
-let tstop = 420n
+* Up to the capture clock of the last conversion on the ramp at slow_cold
+let tstop = 275n
 tran $&tmax $&tstop
 let last = length(time) - 1
 if time[last] < tstop - 1p
-  echo "ramp50: transient stopped early at $&time[last] s"
+  echo "ramp: transient stopped early at $&time[last] s"
   quit 1
 end
 wrdata waves.txt all

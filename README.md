@@ -35,7 +35,7 @@ The figures are from the `signoff run signoff/pundel.toml` of a clean-clone CI r
 | Bias core current after start-up | 21.8 uA (slow_cold) | at least 5 uA | yes | startup, schematic |
 | Largest bias loop gain | −4.4 dB (slow_cold) | −1 dB | yes | loop, schematic |
 | Second harmonic of the bow, −1 dBFS, ±50 mV | 0.29 LSB (slow_cold), 0.12 LSB at typ | 0.3 LSB | yes | dnl50, extracted array (project row) |
-| Missing codes 0 to 5 and 26 to 31 on a ramp, ±50 mV | no figure in CI (0 in a separate run of a ±19.5 LSB ramp at 29.7 ps) | 0 | no | ramp50 at slow_cold stops at 17.3 ns at 39.7 ps; the longer deck runs past CI's time (project row) |
+| Missing codes 0 to 5 and 26 to 31 on a ramp, ±50 mV | 0 (slow_cold; latch 1 flips at −16.06 LSB, latch 31 at +17.44 LSB) | 0 | yes | ramp50low and ramp50high, extracted array (project rows) |
 | Ringing at INN | 129 mV (fast_hot) | at least 80 mV | yes | recover, extracted array (project row) |
 | Codes after a ringing burst on a held input | 1.21 LSB (typ), 0.70 LSB at slow_cold, 0.80 LSB at fast_hot | 1 LSB | no | recover, extracted array (project row) |
 | Last latch change to CAPCLK | 672 ps (fast_hot) | at least 200 ps | yes | func, extracted array (project row) |
@@ -70,6 +70,21 @@ What failed: start-up takes 2.05 us at slow_hot against 2 us, and the INP device
 The start-up figure is not a slow start. On the 1 ms ramp the core is running well before the end (17.4 uA at 0.97 V at slow_hot), and its current simply follows the supply up to the last step. At 1.08 V the NMOS under PB has only 0.126 V of Vds and leaves saturation, so the core current moves 2.5 % for 1 % of supply at slow_hot (2.2 to 2.4 at typ_hot_low, fast_hot_low and slow_cold_rbcs, below 2 elsewhere). Any corner above 2 misses the 2 % band when the supply enters its 1 % band, and the start-up branch, which carries less than 10 nA once the core runs, cannot change that. The fix belongs to the core (see "Core current followed the supply" in `doc/failures.rst`).
 
 The comparator has no passives, so slow_cold_rbcs gives exactly the slow_cold figures (and fast_hot_rwcs the fast_hot ones). Its testbench starts Q low in every run, because the operating point had left the set-reset latch set at slow_cold_rbcs and sf, where a 1 then needed no decision and the resolve time had no edge to measure. The converter core's offset bench has not been run at the crossed corners yet.
+
+### Clock duty
+
+`make duty` runs func with the clock at 45 % and 55 % duty (func45, func55) at the three corners, outside CI. The figures below are from those runs on this circuit (extracted array), the slow_cold pair on 2026-12-21 at 13:06 and the other four later the same day. Every run reads 0 wrong codes and 0 latch bits against arrival times.
+
+| Duty | Corner | Last latch change to CAPCLK | D setup to DCLK | D hold after DCLK |
+|---|---|---|---|---|
+| 45 % | typ | 939 ps | 3595 ps | 6221 ps |
+| 45 % | slow_cold | 1281 ps | 5153 ps | 4692 ps |
+| 45 % | fast_hot | 669 ps | 3070 ps | 6707 ps |
+| 55 % | typ | 941 ps | 4600 ps | 5220 ps |
+| 55 % | slow_cold | 1264 ps | 6105 ps | 3734 ps |
+| 55 % | fast_hot | 674 ps | 4063 ps | 5714 ps |
+
+func's input includes −200 mV and +200 mV on the ±50 mV range, so these runs are the second review's case 4 at both duties. Its 39.7 ps step (29.7 ps at typical) does not resolve the race that the independent review found at −200 mV with a 10 ps step, which stands in `signoff/pending` (overrange-sig-hold).
 
 ## Commands
 
@@ -126,7 +141,7 @@ VREF is decoupled on chip by a 3.7 pF MIM capacitor against the kicks of the 31 
 
 ### Benches
 
-Each bench is an ngspice deck in `bench/`. The decks write their waveforms and the measurement code in `pundel/` turns them into figures, which `signoff` judges. func, ramp50 and power run the top level `pundel` inside `bench/lib/testbench.spice`. The benches that read only arrival times (dnl, settle, offset, recover) run the converter core without its latches and encoder, whose input capacitance they keep as loads (`bench/lib/core_bench.spice`), and read each latch's clock and SIG. Every bench simulates the extracted line array.
+Each bench is an ngspice deck in `bench/`. The decks write their waveforms and the measurement code in `pundel/` turns them into figures, which `signoff` judges. func, the ramps and power run the top level `pundel` inside `bench/lib/testbench.spice`. The benches that read only arrival times (dnl, settle, offset, recover) run the converter core without its latches and encoder, whose input capacitance they keep as loads (`bench/lib/core_bench.spice`), and read each latch's clock and SIG. Every bench simulates the extracted line array.
 
 | Bench | What runs | Figures |
 |---|---|---|
@@ -134,7 +149,7 @@ Each bench is an ngspice deck in `bench/`. The decks write their waveforms and t
 | func45, func55 | func's deck at 45 % and 55 % clock duty (`make duty`); no row uses them | as func |
 | recover | Converter core on held inputs: a ringing burst at zero after 90 ns, RNG to ±200 mV and back, a burst at +8 LSB | ring_mv, ring_error_lsb, rng_recovery_ns |
 | dnl50, dnl200 | Staircase of 15 levels (0, ±4, ±8, ±12, ±14, ±16, ±18, ±20 LSB) in one transient; transitions interpolated from the arrival times of each level's reading conversion | dnl_min_lsb, dnl_max_lsb, missing_codes, gain_error_pct, hd2_lsb, Vsd of both pair devices and of the tails |
-| ramp50 | Ramp of 0.5 LSB a conversion from −17 to −8.5 LSB and from +8.5 to +17 LSB on ±50 mV through the latches, slow_cold only | missing_codes from the latch bits |
+| ramp50low, ramp50high | Ramp of 0.5 LSB a conversion through the latches on ±50 mV, from −19.5 to −8.5 LSB (codes 0 to 5) and from +8.5 to +19.5 LSB (codes 26 to 31), each after three conversions at its first level, slow_cold only | missing_codes from the latch bits |
 | settle50, settle200 | Full-scale step up and back down in one transient; the conversion whose signal edge is mid-line 20 ns after each step against the steady-state code of the level it stepped to | error_lsb, tau_vc_ns |
 | offset | Zero input on ±50 mV, read by the sixth conversion (the first launched 50 ns after the operating point), 30 fixed-seed mismatch samples | offset_mv (input at transition 16, from arrival times) |
 | power | Whole circuit with the encoder as its synthesized kit-cell netlist, supply current over two periods from 60 ns | power_mw |
@@ -161,7 +176,7 @@ A code error in func is a conversion whose D differs from the code predicted by 
 
 The recovery figures use each conversion's fractional code, the SIG edge against tap 16 in tap spacings. ring_error_lsb is the largest distance, over both bursts, of any conversion whose signal edge comes after the burst starts from the mean of the last two settled conversions before it. rng_recovery_ns is the time from the RNG edge at the pin to the launch of the first conversion from which every code up to the next event is within 1 LSB of the mean of the last two, worst of both edges. d_setup_ps and d_hold_ps run from the last change of any D bit to a rising DCLK edge and from that edge to the next change, least over the edges that read checked conversions.
 
-**Largest step.** Every arrival-time deck takes its largest step from the parameter `tmax`, so a reference run is `signoff sim signoff/pundel.toml BENCH --corner typ --at tmax=5p`. `make stepcheck BENCH=dnl50 STEP=19.7p` runs the deck at both steps and prints, through `python3 -m pundel.stepcheck`, the largest differences of tap spacing, of SIG against tap 16 and (dnl50, dnl200) of the transitions, with ngspice's iterations and CPU seconds for each run. The static staircases and offset run at 19.7 ps, where the tap spacing moved by at most 0.031 LSB and SIG against tap 16 by 0.02 LSB against 5 ps; func, recover, settle, ramp50 and power run at 39.7 ps; ramp50 stops there on 'timestep too small' at the supply lead at slow_cold, and runs through at 29.7 ps. For offset as it now runs (to the sixth conversion, typical, no mismatch), SIG against tap 16 read −0.209, −0.132 and −0.106 tap spacings at 5, 19.7 and 39.7 ps, and the 39.7 ps run took no less CPU time (286 s against 284 s), so offset stays at 19.7 ps. Both steps sit off the 10 ps grid of the clock and input edges, because a step that ends within a rounding error of an edge leaves a last step that ngspice stops on.
+**Largest step.** Every arrival-time deck takes its largest step from the parameter `tmax`, so a reference run is `signoff sim signoff/pundel.toml BENCH --corner typ --at tmax=5p`. `make stepcheck BENCH=dnl50 STEP=19.7p` runs the deck at both steps and prints, through `python3 -m pundel.stepcheck`, the largest differences of tap spacing, of SIG against tap 16 and (dnl50, dnl200) of the transitions, with ngspice's iterations and CPU seconds for each run. The static staircases and offset run at 19.7 ps, where the tap spacing moved by at most 0.031 LSB and SIG against tap 16 by 0.02 LSB against 5 ps; func, recover, settle and power run at 39.7 ps. The ramps run at 29.7 ps, because at 39.7 ps the ramp run stopped on 'timestep too small' at the supply lead at slow_cold. For offset as it now runs (to the sixth conversion, typical, no mismatch), SIG against tap 16 read −0.209, −0.132 and −0.106 tap spacings at 5, 19.7 and 39.7 ps, and the 39.7 ps run took no less CPU time (286 s against 284 s), so offset stays at 19.7 ps. Both steps sit off the 10 ps grid of the clock and input edges, because a step that ends within a rounding error of an edge leaves a last step that ngspice stops on.
 
 ### Front end
 
@@ -228,7 +243,7 @@ These are the places where the design differs from the plan in `architecture.md`
 | VREF fed through 2 kohm into 2 pF | 3.7 pF of MIM capacitor on chip | R18: the 31 comparators kick VREF every conversion |
 | Ringing through 50 fF from the switching node | The burst is injected as a damped 150 MHz current sized for about 80 mV at INN | 50 fF gives only 0.25 mV at INN (second review, case 2); recover prints the amplitude and a project row holds it at 80 mV or more |
 | Five to nine DC levels | A staircase of 15 levels to ±20 LSB, at most 4 LSB apart and 2 LSB apart within 4 LSB of each end, read in steady state | R17; ±20 LSB brackets transitions 1 and 31 for gain errors beyond the specification's 15 % |
-| Every analog bench runs the whole circuit | The arrival-time benches run the converter core with the latches' and encoder's input loads; func, ramp50 and power run the whole circuit | Those benches read no output code, and the 31 comparators and the co-simulated encoder would add to the cost of every step |
+| Every analog bench runs the whole circuit | The arrival-time benches run the converter core with the latches' and encoder's input loads; func, the ramps and power run the whole circuit | Those benches read no output code, and the 31 comparators and the co-simulated encoder would add to the cost of every step |
 | The encoder runs in every analog bench through d_cosim | func co-simulates the RTL; power runs the synthesized kit-cell netlist | d_cosim breaks on a second analysis in one ngspice run |
 | One input vector for d_cosim | Two input vectors (CONTROL, T) | ngspice's Icarus bridge carries each port in one 32-bit word, so a 33-bit vector lost CAPCLK |
 | Extraction by the sign-off tool as given | Magic's netlist with the varactors' junctions as drawn (`scripts/correct_extraction.py`) | Magic gives a varactor its net's whole diffusion and channel as a junction, which made the line 13 % slower; this stands in `signoff/pending` as a tool item |
@@ -248,7 +263,7 @@ CPU time of one run of each bench, from ngspice's own count (Total analysis time
 | settle200 | 39.7 ps | 5 min | 5 min | 6 min |
 | offset (30 samples) | 19.7 ps | 4.3 to 5.8 min each, 158 min in all | | |
 | recover | 39.7 ps | 18 min | 17 min | 20 min |
-| ramp50 | 39.7 ps | | stops at 17.3 ns; 33 min for the ±19.5 LSB deck at 29.7 ps (separate run) | |
+| ramp50low, ramp50high | 29.7 ps | | 23 min, 22 min | |
 | power | 39.7 ps | 13 min | | |
 | startup | | 1.2 min | 1.1 min | 1.2 min |
 | loop | | 0.2 s | 0.2 s | 0.2 s |

@@ -298,8 +298,15 @@ Replica nodes kicked by a full-scale step
    and the overrange limit below, settle50 read 0.18, 0.98 and 0.60 LSB at
    typical, slow_cold and fast_hot, but dnl50 at slow_cold then gave an
    hd2 of 0.327 LSB against 0.3 (0.29 LSB before), with DNL of -0.08 to
-   +0.58 LSB and a gain error of -9.8 %. The changes are therefore not in
-   the design, and which of the three moved hd2 has not been run.
+   +0.58 LSB and a gain error of -9.8 %. Further dnl50 runs at slow_cold
+   show that the cancellation itself costs the margin: with the capacitors
+   alone hd2 read 0.320 LSB, with the capacitors and the input filter
+   0.314 LSB (0.071 and 0.230 LSB at typical and fast_hot), while DNL and
+   gain stayed within 0.01 LSB and 0.1 % of the design's. At full size the
+   capacitors add about 0.03 LSB of hd2 and take settle50 at slow_cold from
+   1.06 to 0.93 LSB (with the filter), so smaller ones would trade one row
+   against the other with little room on either; that was not run, and
+   none of the changes is in the design.
 
 Ringing burst's own area
    recover reads 1.21 LSB at typical. The worst conversion is the one whose

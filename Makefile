@@ -55,12 +55,12 @@ stepcheck: encoder
 	$(SIGNOFF) sim signoff/pundel.toml $(BENCH) --corner typ --at tmax=5p,$(STEP) --samples 0 -j 2 --out $(STEP_RUNS)
 	$(PYTHON) -m pundel.stepcheck $(BENCH) $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_5p $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_$(STEP)
 
-# Crossed corners, each block's shortest bench (never in CI), offset for the converter core; the results are recorded in the README
+# Crossed corners, each block's shortest bench (never in CI), offset without mismatch for the converter core; the results are recorded in the README
 # Parallel runs of make crossed and make duty
 JOBS = 4
 CROSSED = slow_hot,typ_hot_low,fast_hot_low,fast_cold_low,slow_cold_rbcs,fast_hot_rwcs,sf,fs
 crossed: encoder layout
-	$(SIGNOFF) sim signoff/crossed/pundel.toml startup loop frontend latch offset --corner $(CROSSED) -j $(JOBS) --out build/crossed/pundel
+	$(SIGNOFF) sim signoff/crossed/pundel.toml startup loop frontend latch offset --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed/pundel
 	$(SIGNOFF) sim signoff/crossed/pundel_lines.toml tapspacing --corner $(CROSSED) -j $(JOBS) --out build/crossed/pundel_lines
 
 clean:

@@ -205,8 +205,9 @@ extracted layout.
        converter core without comparators and encoder, offset reads one
        level, and each staircase level lasts only until its reading
        conversion has left the line. After these three attempts the benches
-       still take about 840 CPU-minutes, so the budget of 45 minutes and 300
-       CPU-minutes is not met and stands in ``signoff/pending``.
+       still take about 627 CPU-minutes and CI 92 minutes on eight cores,
+       so the budget of 45 minutes and 300 CPU-minutes is not met and
+       stands in ``signoff/pending``.
      - ``make stepcheck``; the CPU time of each bench is in the README.
    * - R17
      - S

@@ -15,15 +15,15 @@ It does not compare voltages. A PMOS degenerated pair and a folded output stage 
 
 ## Results
 
-The figures are from the `signoff run signoff/pundel.toml` of a clean-clone CI run of commit 5ec9344 on 2026-12-21 (every bench at typ, slow_cold and fast_hot, offset with 30 fixed-seed mismatch samples), with the line array simulated from its extracted layout (Magic's netlist with the varactors' drawn junctions) and the other blocks from their schematics. The worst corner is given.
+The figures are from the `signoff run signoff/pundel.toml` of a clean-clone CI run of commit 8f7c624 on 2026-12-21 (every bench at typ, slow_cold and fast_hot, offset with 30 fixed-seed mismatch samples), with the line array simulated from its extracted layout (Magic's netlist with the varactors' drawn junctions) and the other blocks from their schematics. The worst corner is given.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
 | Wrong output codes, 100 MS/s, both ranges, typical | 0 | 0 | yes | func (29.7 ps at typical), extracted array |
 | Wrong output codes, every corner | 0 | 0 | yes | func, extracted array |
-| DNL, ±50 mV | −0.07 to +0.48 LSB (slow_cold) | ±0.9 LSB | yes | dnl50, extracted array |
+| DNL, ±50 mV | −0.08 (fast_hot) to +0.48 LSB (slow_cold) | ±0.9 LSB | yes | dnl50, extracted array |
 | Missing codes, ±50 mV | 0 | 0 | yes | dnl50, extracted array |
-| DNL, ±200 mV | −0.06 to +0.34 LSB (slow_cold) | ±0.9 LSB | yes | dnl200, extracted array |
+| DNL, ±200 mV | −0.06 (fast_hot) to +0.34 LSB (slow_cold) | ±0.9 LSB | yes | dnl200, extracted array |
 | Missing codes, ±200 mV | 0 | 0 | yes | dnl200, extracted array |
 | Gain error, ±50 mV | −9.5 % (slow_cold), +1.5 % at typ, −2.7 % at fast_hot | ±15 % | yes | dnl50, extracted array |
 | Gain error, ±200 mV | −4.3 % (slow_cold), +0.7 % at typ, −0.2 % at fast_hot | ±15 % | yes | dnl200, extracted array |
@@ -48,7 +48,7 @@ The figures are from the `signoff run signoff/pundel.toml` of a clean-clone CI r
 
 Other figures of the same run, held to no row: hd2_lsb on ±200 mV is 0.07 LSB at typ and 0.28 LSB at slow_cold. tau of VC alone after a full-scale step is 3.4 ns at typ, 6.1 ns at slow_cold and 8.0 ns at fast_hot (the fit includes VC's ripple from the line); the 20 ns errors above include everything. VREF stays within 0.569 V to 0.618 V at the tap edges (fast_hot). The latches sample SIG 26 ps to 125 ps after their clock, which func takes from each run. The INP device keeps at least 0.14 V of Vsd at ±20 LSB on both ranges at every corner. After an RNG edge, every code is within 1 LSB of its settled value from the conversion launched 10.5 ns after the edge (rng_recovery_ns, worst of both edges and the three corners).
 
-The rows that are not met stand in `signoff/pending` with their best figures, together with the open cases of the independent review (doc/design_review.rst): at typical, −200 mV on the ±50 mV range can read as code 31, which func's step does not resolve. A front end with an input filter, cancellation of its output stages' kicks and an overrange limit met the settling row at every corner and read −200 mV as code 0, but raised hd2 at slow_cold to 0.327 LSB, so it is not in the design (doc/failures.rst).
+The rows that are not met stand in `signoff/pending` with their best figures, together with the open cases of the independent review (doc/design_review.rst): at typical, −200 mV on the ±50 mV range can read as code 31, which func's step does not resolve. A front end with an input filter, cancellation of its output stages' kicks and an overrange limit met the settling row at every corner and read −200 mV as code 0, but raised hd2 at slow_cold to 0.327 LSB, and the kick cancellation alone to 0.320 LSB, so none of it is in the design (doc/failures.rst).
 
 ### Crossed corners
 
@@ -69,7 +69,7 @@ What failed: start-up takes 2.05 us at slow_hot against 2 us, and the INP device
 
 The start-up figure is not a slow start. On the 1 ms ramp the core is running well before the end (17.4 uA at 0.97 V at slow_hot), and its current simply follows the supply up to the last step. At 1.08 V the NMOS under PB has only 0.126 V of Vds and leaves saturation, so the core current moves 2.5 % for 1 % of supply at slow_hot (2.2 to 2.4 at typ_hot_low, fast_hot_low and slow_cold_rbcs, below 2 elsewhere). Any corner above 2 misses the 2 % band when the supply enters its 1 % band, and the start-up branch, which carries less than 10 nA once the core runs, cannot change that. The fix belongs to the core (see "Core current followed the supply" in `doc/failures.rst`).
 
-The comparator has no passives, so slow_cold_rbcs gives exactly the slow_cold figures (and fast_hot_rwcs the fast_hot ones). Its testbench starts Q low in every run, because the operating point had left the set-reset latch set at slow_cold_rbcs and sf, where a 1 then needed no decision and the resolve time had no edge to measure. The converter core's offset bench has not been run at the crossed corners yet.
+The comparator has no passives, so slow_cold_rbcs gives exactly the slow_cold figures (and fast_hot_rwcs the fast_hot ones). Its testbench starts Q low in every run, because the operating point had left the set-reset latch set at slow_cold_rbcs and sf, where a 1 then needed no decision and the resolve time had no edge to measure. The converter core's offset bench ran at the eight crossed corners without mismatch (`signoff sim signoff/crossed/pundel.toml offset --samples 0`, extracted array, 4.4 to 5.5 CPU-minutes each). It read +0.51 mV at slow_hot, −1.32 mV at typ_hot_low, +0.31 mV at fast_hot_low, +0.35 mV at fast_cold_low, +0.82 mV at slow_cold_rbcs, −1.51 mV at fast_hot_rwcs, +0.38 mV at sf and +0.31 mV at fs, against +0.31 mV as the mean of the 30 samples at typical. The specification limits only the sigma at typical, so these figures are recorded and judged by no row.
 
 ### Clock duty
 
@@ -158,7 +158,7 @@ Each bench is an ngspice deck in `bench/`. The decks write their waveforms and t
 | tapspacing | The extracted line array alone, both rows biased alike (signoff/pundel_lines.toml) | tap spacing and its spread, SEND against tap 16 |
 | latch, frontend, unitdelay | Block characterization, run by hand and at the crossed corners; no row uses them | sampling offset, VC and VCN windows, unit delay |
 
-**Steady state.** A static figure is never read on the first conversions after an operating point, because the lines, VREF and the front end's outputs carry the previous conversions' disturbances only in steady state. Each level is read by the first conversion launched at that level after two others, and never by one launched in the first 50 ns after the operating point, and the level changes only after that conversion's signal edge has left the line. The measurement code finds the held levels in the input waveform and refuses a level that breaks the rule, so a deck can be retimed without touching the code. The warm-up matters: with offset's deck run on to its seventh conversion at slow_cold (no mismatch), SIG sat 2.03 tap spacings before tap 16 on the third conversion and 0.28 to 0.23 on the fifth to seventh. power averages the supply current from 60 ns to 80 ns, and a run at typical read 2.293 mA from 35 ns to 55 ns against 2.298 mA from 75 ns to 95 ns, so its figure barely depends on the window. In func, a conversion counts as settled only if the input has held for 20 ns before its mid-line time and until its signal edge has left the line, and never within 50 ns of the operating point.
+**Steady state.** A static figure is never read on the first conversions after an operating point, because the lines, VREF and the front end's outputs carry the previous conversions' disturbances only in steady state. Each level is read by the first conversion launched at that level after two others, and never by one launched in the first 50 ns after the operating point, and the level changes only after that conversion's signal edge has left the line. The measurement code finds the held levels in the input waveform and refuses a level that breaks the rule, so a deck can be retimed without touching the code. Two conversions are enough at slow_cold, where the front end settles slowest: with every level of dnl50 held one period longer and read by its fourth conversion (a separate run on this circuit, extracted array), hd2 read 0.290 LSB against 0.291, DNL −0.070 to +0.481 LSB against −0.07 to +0.48, and the gain error −9.50 % against −9.5 %. The warm-up matters: with offset's deck run on to its seventh conversion at slow_cold (no mismatch), SIG sat 2.03 tap spacings before tap 16 on the third conversion and 0.28 to 0.23 on the fifth to seventh. power averages the supply current from 60 ns to 80 ns, and a run at typical read 2.293 mA from 35 ns to 55 ns against 2.298 mA from 75 ns to 95 ns, so its figure barely depends on the window. In func, a conversion counts as settled only if the input has held for 20 ns before its mid-line time and until its signal edge has left the line, and never within 50 ns of the operating point.
 
 **func.** The input and RNG go through these steps, each change 0.5 ns before a clock edge. Each level lasts 40 ns.
 
@@ -252,23 +252,23 @@ These are the places where the design differs from the plan in `architecture.md`
 
 ## CPU time
 
-CPU time of one run of each bench, from ngspice's own count (Total analysis time), in the clean-clone CI run of commit 5ec9344 on 2026-12-21, where the eight cores ran only that job's simulations.
+CPU time of one run of each bench, from ngspice's own count (Total analysis time), in the clean-clone CI run of commit 8f7c624 on 2026-12-21. For its first 10 minutes two other simulations shared the eight cores.
 
 | Bench | Largest step | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| func | 39.7 ps (29.7 ps at typ) | 31 min | 21 min | 45 min |
-| dnl50 | 19.7 ps | 47 min | 49 min | 48 min |
-| dnl200 | 19.7 ps | 47 min | 49 min | 48 min |
-| settle50 | 39.7 ps | 6 min | 6 min | 6 min |
-| settle200 | 39.7 ps | 5 min | 5 min | 6 min |
-| offset (30 samples) | 19.7 ps | 4.3 to 5.8 min each, 158 min in all | | |
-| recover | 39.7 ps | 18 min | 17 min | 20 min |
-| ramp50low, ramp50high | 29.7 ps | | 23 min, 22 min | |
-| power | 39.7 ps | 13 min | | |
-| startup | | 1.2 min | 1.1 min | 1.2 min |
-| loop | | 0.2 s | 0.2 s | 0.2 s |
+| func | 39.7 ps (29.7 ps at typ) | 32 min | 21 min | 43 min |
+| dnl50 | 19.7 ps | 46 min | 48 min | 47 min |
+| dnl200 | 19.7 ps | 45 min | 48 min | 45 min |
+| settle50 | 39.7 ps | 5 min | 5 min | 6 min |
+| settle200 | 39.7 ps | 5 min | 5 min | 5 min |
+| offset (30 samples) | 19.7 ps | 4.1 to 4.8 min each, 135 min in all | | |
+| recover | 39.7 ps | 13 min | 13 min | 15 min |
+| ramp50low, ramp50high | 29.7 ps | | 17 min, 16 min | |
+| power | 39.7 ps | 11 min | | |
+| startup | | 0.8 min | 0.8 min | 0.8 min |
+| loop | | 0.1 s | 0.1 s | 0.1 s |
 
-In all, the converter's benches take about 640 CPU-minutes without the longer ramp50 deck, against the 300 CPU-minutes and 45 minutes on eight cores that R16 asks of the whole of CI. The six staircases alone take 390. Most of the cost is the PSP model's evaluation (about 28 ms for one iteration of the converter core), and the staircases are step-limited: each of their 15 levels must be read by a third conversion in steady state, at a step where SIG against tap 16 moves by at most 0.02 LSB against a 5 ps run. The budget stands in `signoff/pending`. A clean-clone run of `.ci/run` on this circuit (commit 93cd048, empty HOME) took 90 minutes on the eight cores (5,422 s; the converter's `signoff run` 85 minutes of it), ending in SIGNOFF OPEN for pundel and SIGNOFF PASS for pundel_lines. For its first 20 minutes one other simulation shared the machine.
+In all, the converter's benches take about 627 CPU-minutes, against the 300 CPU-minutes and 45 minutes on eight cores that R16 asks of the whole of CI. The six staircases alone take 278. Most of the cost is the PSP model's evaluation (about 28 ms for one iteration of the converter core), and the staircases are step-limited: each of their 15 levels must be read by a third conversion in steady state, at a step where SIG against tap 16 moves by at most 0.02 LSB against a 5 ps run. The budget stands in `signoff/pending`. That clean-clone run of `.ci/run` (empty HOME) took 92 minutes on the eight cores (about 5,530 s; the converter's `signoff run` spec check 5,228 s of it), ending in SIGNOFF OPEN for pundel and SIGNOFF PASS for pundel_lines. Sign-off starts the ramps and recover last, about 70 minutes in, once the staircases, offset and power have started.
 
 ## Files
 

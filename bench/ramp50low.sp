@@ -10,8 +10,8 @@
 * Ramp
 * 0.5 LSB a conversion over 11 LSB after three conversions at the first
 * level. From -19.5 to -8.5 LSB it crosses transitions 1 to 6, and ramp50high
-* crosses 26 to 31 from +8.5 to +19.5 LSB, for gain errors of up to 15 %
-* either way with 1 LSB of offset.
+* crosses 26 to 31 from +8.5 to +19.5 LSB, for gain errors from -15 % to
+* +5 % with 1 LSB of offset; slow_cold, where the row runs, has about -9.5 %.
 vinput vcmd 0 pwl(0 {low*lsb} 30n {low*lsb} 250n {high*lsb})
 vrange rngcmd 0 1
 vreset rstcmd 0 1

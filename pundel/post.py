@@ -17,6 +17,7 @@ from .waves import WaveError, at, crossings, read, signal
 VREF = 0.6
 LSB = {"dnl50": 3.125e-3, "dnl200": 12.5e-3, "settle50": 3.125e-3, "settle200": 12.5e-3,
        "offset": 3.125e-3, "ramp50low": 3.125e-3, "ramp50high": 3.125e-3}
+RAMPS = {"ramp50low": range(1, 7), "ramp50high": range(26, 32)}
 SETTLE = 20e-9
 
 
@@ -225,6 +226,8 @@ def ramp(folder, lsb, latches):
     if len(segments) != 1:
         raise WaveError(f"the ramp run needs one slow ramp, not {len(segments)}")
     segment = segments[0]
+    if not np.any(bits[segment, latches[0] - 1] == 0):
+        raise WaveError(f"the ramp starts above transition {latches[0]}, so the codes above it were not seen")
     result = transfer.ramp_missing(bits[segment], latches)
     for latch, flip in result.flips.items():
         where = "never" if flip is None else f"at {inputs[segment][flip] / lsb:+.2f} LSB"
@@ -235,7 +238,7 @@ def ramp(folder, lsb, latches):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "recover", "settle50", "settle200", "offset", "ramp50low", "ramp50high"])
+    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "recover", "settle50", "settle200", "offset", *RAMPS])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
@@ -247,10 +250,8 @@ def main(argv=None):
             settle(args.folder)
         elif args.bench == "offset":
             offset(args.folder, LSB[args.bench])
-        elif args.bench == "ramp50low":
-            ramp(args.folder, LSB[args.bench], range(1, 7))
-        elif args.bench == "ramp50high":
-            ramp(args.folder, LSB[args.bench], range(26, 32))
+        elif args.bench in RAMPS:
+            ramp(args.folder, LSB[args.bench], RAMPS[args.bench])
         else:
             dnl(args.folder, LSB[args.bench])
     except WaveError as error:

@@ -233,10 +233,16 @@ def test_ramp_post_ramp_short_of_full_scale_misses_the_top_code(tmp_path, capsys
     assert "flips never" in output
 
 
-def test_ramp_post_wrong_end_misses_every_code(tmp_path, capsys):
+def test_ramp_post_fails_on_the_other_end(tmp_path, capsys):
     ramp_run(tmp_path, 8.5, 19.5)
-    assert post.main(["ramp50low", "--folder", str(tmp_path)]) == 0
-    assert "missing_codes = 0" not in capsys.readouterr().out
+    assert post.main(["ramp50low", "--folder", str(tmp_path)]) == 1
+    assert "missing_codes" not in capsys.readouterr().out
+
+
+def test_ramp_post_fails_on_a_ramp_that_starts_above_its_first_transition(tmp_path, capsys):
+    ramp_run(tmp_path, 11.5, 19.5, count=20)
+    assert post.main(["ramp50high", "--folder", str(tmp_path)]) == 1
+    assert "starts above transition 26" in capsys.readouterr().out
 
 
 def test_ramp_post_fails_on_a_steep_ramp(tmp_path):

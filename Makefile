@@ -4,11 +4,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= typ
 
-.PHONY: all lines main test pytest signoff unitdelay vddsweep duty stepcheck crossed clean clean-build
+.PHONY: all lines main test pytest signoff unitdelay vddsweep duty stepcheck crossed model-params clean clean-build
 all: encoder
 
 include mk/encoder.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # The line array netlist is generated; this rewrites it from the generator.
 lines:
@@ -55,6 +56,12 @@ stepcheck: encoder
 	$(SIGNOFF) sim signoff/pundel.toml $(BENCH) --corner typ --at tmax=5p,$(STEP) --samples 0 -j 2 --out $(STEP_RUNS)
 	$(PYTHON) -m pundel.stepcheck $(BENCH) $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_5p $(STEP_RUNS)/spec/$(BENCH)/typ_tmax_$(STEP)
 
+# The logic bench's copy of the model parameters, from the model bench at typical
+model-params: encoder layout
+	$(SIGNOFF) sim signoff/pundel.toml model --corner typ --out build/model-params
+	{ echo "# Committed copy for the logic bench, made by make model-params from the model bench at typ"; \
+	  cat build/model-params/spec/model/typ/pundel.params; } > tests/cases/model_typ.params
+
 # Crossed corners, each block's shortest bench (never in CI), offset without mismatch for the converter core; the results are recorded in the README
 # Parallel runs of make crossed and make duty
 JOBS = 4
@@ -68,4 +75,4 @@ clean:
 
 # Build outputs only; CI keeps its venv
 clean-build:
-	rm -rf build/encoder build/encoder_cosim.vvp build/pundel_encoder_cells.spice build/signoff build/main
+	rm -rf build/encoder build/encoder_cosim.vvp build/pundel_encoder_cells.spice build/signoff build/main build/flow build/logic

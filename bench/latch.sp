@@ -69,5 +69,6 @@ let sampling_ps = (shift[first] + shift[first - 1])/2*1e12
 let resolve_max_ps = vecmax(resolve_ps)
 echo "sampling_ps = $&sampling_ps"
 echo "resolve_max_ps = $&resolve_max_ps"
+rusage all
 .endc
 .end

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "pundel_encoder.sv"
-TESTBENCH = ROOT / "tests" / "cases" / "encoder_tb.sv"
+TESTBENCH = ROOT / "bench" / "logic" / "encoder_tb.sv"
 COSIM_WRAPPER = ROOT / "bench" / "lib" / "encoder_cosim.sv"
 COSIM_SPICE = ROOT / "bench" / "lib" / "encoder.spice"
 BUILT_NETLIST = ROOT / "build" / "pundel_encoder_cells.spice"

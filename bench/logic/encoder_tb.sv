@@ -2,7 +2,13 @@
 
 `timescale 1ns / 1ps
 
-module encoder_tb;
+// The logic bench instantiates this with STANDALONE = 0, waits for done and
+// adds up the counts itself. The reset steps below assume a half period of
+// more than 2 ns.
+module encoder_tb #(
+    parameter bit  STANDALONE = 1'b1,
+    parameter real HALF_PERIOD = 5.0
+);
 
   logic        CAPCLK = 1'b0;
   logic        RST_N = 1'b1;
@@ -16,11 +22,12 @@ module encoder_tb;
       .D     (D)
   );
 
-  always #5 CAPCLK = ~CAPCLK;
+  always #(HALF_PERIOD) CAPCLK = ~CAPCLK;
 
   int failures = 0;
   int unknown_outputs = 0;
   int checks = 0;
+  bit done = 1'b0;
 
   // codes applied so far, one a conversion; D shows the one two entries back
   int    history[$];
@@ -125,10 +132,13 @@ module encoder_tb;
     for (int k = 3; k <= 31; k += 7) convert(thermometer(k), k, "after reset");
     flush();
 
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $finish;
+    done = 1'b1;
+    if (STANDALONE) begin
+      $display("checks = %0d", checks);
+      $display("failures = %0d", failures);
+      $display("unknown_outputs = %0d", unknown_outputs);
+      $finish;
+    end
   end
 
 endmodule

@@ -1,0 +1,1 @@
+"""Real-number model of PUNDEL: its block runs, parameters, Icarus runs and figures."""

@@ -48,8 +48,9 @@ set wr_vecnames
 option numdgt=9
 echo "duty = $&duty"
 
-* Up to the capture clock of the last ramp conversion at slow_cold
-let tstop = 310n
+* Up to the DCLK edge that reads the last ramp conversion at slow_cold: its
+* code is loaded into D on the next conversion's capture clock, about 317 ns.
+let tstop = 326n
 
 * At typical the 39.7 ps step stops at 26.8 ns on 'timestep too small' (see
 * doc/failures.rst), so the typical run takes 29.7 ps, closer to the 5 ps reference

@@ -350,3 +350,38 @@ signal end, the step before the present one.
 The review also saw two runs of the same circuit at typical settle into
 operating points 13 mV apart on VCREF, which persisted in steady state; its
 cause was not found.
+
+Review of the second cut
+------------------------
+
+The second cut was reviewed from its netlists and waveforms, with a sine of
+the whole circuit that is kept outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 35 30 26
+
+   * - Case
+     - Sev.
+     - Failing case
+     - Fix
+     - Test or run
+   * - R32
+     - S
+     - The static benches miss the converter's dynamic distortion. A 9.1 MHz
+       sine at -1 dBFS on +-50 mV through the whole circuit (latch bits,
+       majority filter, three-parameter fit) read 27.95 dB SINAD at typical
+       with a second harmonic of 0.37 LSB, against dnl50's 0.12 LSB, and
+       25.8 dB at slow_cold with 0.51 LSB and the amplitude 14 % low. A model
+       built from static block runs alone would overstate the SNDR.
+     - The model carries the front end's dynamics: each bias follows its
+       static transfer through a dead time and a lag, both taken from step
+       responses at seven levels with the drawn array's varactors as the load,
+       and the signal edge integrates the unit delay over its flight. The
+       reference biases sit at their zero-input levels. The model is held to
+       a short transistor sine driven by the same input.
+     - agree at typical: 22 conversions of the same 9.1 MHz sine on the
+       converter core with the extracted array against the model, worst code
+       difference held to 1 LSB by a row of the project's own (model_sine),
+       with both SINADs printed. model prints the model's SNDR at every
+       corner.

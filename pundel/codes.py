@@ -22,6 +22,7 @@ class Check:
     ideal: int
     settled: bool
     errors: list
+    middle: float               # mid-line time, where the input is read
 
 
 def ideal_code(vin, lsb):
@@ -95,29 +96,44 @@ def output_timing(waves, vdd, conversions, first_valid):
 
 
 def check(conversions, waves, vdd, vref, first_valid):
-    """Compare each conversion's output code with its arrival-time prediction and the ideal code."""
+    """Compare each conversion's output code with its arrival-time prediction and the ideal code.
+
+    Returns the checks and the latch sampling offset. When no tap gives a
+    clean measure of the offset, it is None and every conversion fails its
+    arrival-time check, since nothing predicts its code.
+    """
     time = signal(waves, "time")
     command, rng = signal(waves, "vcmd"), signal(waves, "rng")
-    offset = sampling_offset(offset_pairs(conversions))
+    falls = crossings(time, signal(waves, "sig"), vref, rising=False)
+    try:
+        offset = sampling_offset(offset_pairs(conversions, falls))
+    except WaveError:
+        offset = None
     outputs = output_codes(waves, vdd, len(conversions))
+    last = max(outputs, default=-1)
     checks = []
     for conversion in conversions:
-        if conversion.index < first_valid or conversion.index not in outputs:
+        if conversion.index < first_valid or conversion.index > last:
             continue
         middle = (conversion.launch + conversion.taps[TAPS // 2]) / 2
         vin = float(at(time, command, middle)[0])
         lsb = range_lsb(at(time, rng, middle)[0], vdd)
-        bits, ties = predicted_bits(waves, conversion, vref, offset)
-        low, high = code_range(bits, ties)
-        output = outputs[conversion.index]
+        low, high = -1, -1
+        if offset is not None:
+            low, high = code_range(*predicted_bits(waves, conversion, vref, offset))
+        output = outputs.get(conversion.index, -1)
         ideal = ideal_code(vin, lsb)
         # An input change while the edge is still in the signal line moves its code
         flight = max(conversion.taps[TAPS // 2], conversion.sig if np.isfinite(conversion.sig) else -np.inf)
         calm = settled(time, command, rng, middle, lsb, vdd, until=flight)
         errors = []
-        if not low <= output <= high:
+        if output < 0:
+            errors.append("no DCLK edge read its D")
+        elif offset is None:
+            errors.append("no arrival-time code, the latch sampling offset is unknown")
+        elif not low <= output <= high:
             errors.append(f"D={output}, arrival times give {low}" + (f" to {high}" if high != low else ""))
-        if calm:
+        if calm and output >= 0:
             scaled = vin / lsb
             if abs(scaled) <= 8 and abs(output - ideal) > 2:
                 errors.append(f"D={output} more than 2 LSB from the ideal {ideal}")
@@ -125,10 +141,24 @@ def check(conversions, waves, vdd, vref, first_valid):
                 errors.append(f"D={output} on the wrong side of mid-scale")
             elif abs(scaled) > 16 and output != (31 if scaled > 0 else 0):
                 errors.append(f"D={output} not clipped in overrange")
-        checks.append(Check(conversion.index, vin, lsb, output, low, high, ideal, calm, errors))
+        checks.append(Check(conversion.index, vin, lsb, output, low, high, ideal, calm, errors, middle))
     if not checks:
         raise WaveError("no conversion had a valid output code")
     return checks, offset
+
+
+def level_readers(checks, held):
+    """The settled checks whose mid-line time lies in each held level, or an error naming a level that has none."""
+    if not held:
+        raise WaveError("the input is never held for the settling time")
+    found = []
+    for level in held:
+        readers = [item for item in checks if item.settled and level.start <= item.middle <= level.end]
+        if not readers:
+            raise WaveError(f"the level {level.value * 1e3:+.3f} mV from {level.start * 1e9:.2f} ns to {level.end * 1e9:.2f} ns "
+                            f"has no settled conversion whose D was read")
+        found.append(readers)
+    return found
 
 
 def capture_margin(conversions, waves, vdd):

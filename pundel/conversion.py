@@ -14,7 +14,7 @@ class Conversion:
     index: int
     launch: float
     taps: np.ndarray            # arrival time at each latch clock, tap 1 first
-    sig: float                  # SIG's rising crossing of VREF nearest tap 16, or nan
+    sig: float                  # SIG's rising crossing of VREF from this conversion's edge, or nan
     bits: np.ndarray            # latch outputs at the capture clock, or None when not read
     capture: float              # capture clock edge of this conversion
 
@@ -40,12 +40,41 @@ def nth_edges(time, value, level, count, name):
     return edges[:count]
 
 
-def conversions(waves, vdd, vref, latches=True):
+def sig_near_tap16(sig_edges, taps, launches):
+    """Each conversion's SIG edge as the one nearest its tap 16, within half a clock period."""
+    period = np.median(np.diff(launches)) if len(launches) > 1 else np.inf
+    found = []
+    for middle in taps[:, TAPS // 2]:
+        near = sig_edges[np.abs(sig_edges - middle) < period / 2]
+        found.append(near[np.argmin(np.abs(near - middle))] if len(near) else np.nan)
+    return np.array(found)
+
+
+def sig_after_send(sig_edges, send_edges, count, end):
+    """Each conversion's SIG edge as the first one after its own SEND edge and before the next.
+
+    The signal line passes its edges in order, so the n-th rising SEND edge is
+    conversion n's. A conversion whose SEND came while SIG was still held
+    high from the one before has no SIG edge of its own (nan).
+    """
+    if len(send_edges) < count:
+        raise WaveError(f"SEND rose {len(send_edges)} times, fewer than the {count} conversions")
+    bounds = np.append(send_edges, end)
+    found = []
+    for index in range(count):
+        after = sig_edges[(sig_edges >= bounds[index]) & (sig_edges < bounds[index + 1])]
+        found.append(after[0] if len(after) else np.nan)
+    return np.array(found)
+
+
+def conversions(waves, vdd, vref, latches=True, send=False):
     """Every conversion whose tap edges and capture clock edge are all in the run.
 
     Conversions overlap in time: the n-th rising edge of LAUNCH, of each tap
     and of the capture clock belong to conversion n, counted from the start
-    of the run, when the lines are idle.
+    of the run, when the lines are idle. With send, SIG edges are paired
+    through the signal end (SEND), which the run must hold; otherwise each
+    conversion takes the SIG edge nearest its tap 16.
     """
     time = signal(waves, "time")
     half = vdd / 2
@@ -62,11 +91,12 @@ def conversions(waves, vdd, vref, latches=True):
     if np.any(captures <= taps[:, -1]):
         raise WaveError("a capture edge comes before its tap 31")
     sig_edges = crossings(time, signal(waves, "sig"), vref)
+    if send:
+        sigs = sig_after_send(sig_edges, crossings(time, signal(waves, "send"), half), count, time[-1])
+    else:
+        sigs = sig_near_tap16(sig_edges, taps, launches[:count])
     found = []
-    for index in range(count):
-        middle = taps[index, TAPS // 2]
-        near = sig_edges[np.abs(sig_edges - middle) < 5e-9]
-        sig = near[np.argmin(np.abs(near - middle))] if len(near) else np.nan
+    for index, sig in enumerate(sigs):
         bits = None
         if latches:
             bits = np.array([at(time, signal(waves, f"t{k}"), captures[index])[0] > half for k in range(1, TAPS + 1)], dtype=int)
@@ -116,12 +146,25 @@ def sampling_offset(pairs):
     return float(np.median(candidates[wrong == wrong.min()]))
 
 
-def offset_pairs(conversions, window_units=2.0):
+def offset_pairs(conversions, falls=(), window_units=2.0):
+    """(SIG edge minus tap edge, latch bit) for the taps near each conversion's SIG edge.
+
+    conversions must be consecutive. A tap is left out when SIG falls (falls)
+    within a unit of the span between the tap and the SIG edge, or when the
+    next conversion's same tap came before this capture edge, because its
+    latch then did not decide on this SIG edge alone.
+    """
+    falls = np.asarray(falls, dtype=float)
     pairs = []
-    for conversion in conversions:
+    for position, conversion in enumerate(conversions):
         if not np.isfinite(conversion.sig):
             continue
         delays = conversion.sig - conversion.taps
         near = np.abs(delays) < window_units * conversion.unit
+        first = np.minimum(conversion.sig, conversion.taps) - conversion.unit
+        last = np.maximum(conversion.sig, conversion.taps) + conversion.unit
+        near &= ~np.any((falls[None, :] > first[:, None]) & (falls[None, :] < last[:, None]), axis=1)
+        if position + 1 < len(conversions):
+            near &= conversions[position + 1].taps > conversion.capture
         pairs += list(zip(delays[near], conversion.bits[near]))
     return pairs

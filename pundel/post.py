@@ -16,7 +16,7 @@ from .waves import WaveError, at, crossings, read, signal
 
 VREF = 0.6
 LSB = {"dnl50": 3.125e-3, "dnl200": 12.5e-3, "settle50": 3.125e-3, "settle200": 12.5e-3,
-       "offset": 3.125e-3, "ramp50low": 3.125e-3, "ramp50high": 3.125e-3}
+       "offset": 3.125e-3, "ramp50low": 3.125e-3, "ramp50high": 3.125e-3, "func200": 3.125e-3}
 RAMPS = {"ramp50low": range(1, 7), "ramp50high": range(26, 32)}
 SETTLE = 20e-9
 
@@ -32,10 +32,10 @@ def supply():
     raise WaveError("SIGNOFF_VDD is not set, so the logic threshold is unknown")
 
 
-def run(folder, latches=True):
+def run(folder, latches=True, send=False):
     """Waveforms of a run, its conversions and its held input levels."""
     waves = read(Path(folder) / "waves.txt")
-    converted = conversion.conversions(waves, supply(), VREF, latches)
+    converted = conversion.conversions(waves, supply(), VREF, latches, send)
     held = levels.held(waves["time"], signal(waves, "vcmd"))
     if not held:
         raise WaveError("the input is never held")
@@ -91,9 +91,24 @@ def dnl(folder, lsb):
         figure(name, min(values))
 
 
-def func(folder):
+def steady_levels(time, command, lsb):
+    """Stretches of at least the settling time in which the input stays within one LSB, each at its median input."""
+    found = []
+    for level in levels.held(time, command, shortest=codes.SETTLE, tolerance=lsb):
+        inside = (time >= level.start) & (time <= level.end)
+        found.append(levels.Level(level.start, level.end, float(np.median(command[inside]))))
+    return found
+
+
+def func(folder, send=False, held_lsb=None):
+    """Output codes of the whole circuit, the latch bits and the output timing.
+
+    With held_lsb, every stretch of at least the settling time in which the
+    input stays within that LSB must be judged by a settled conversion, so
+    that a retimed deck can't leave an end of the range unjudged.
+    """
     vdd = supply()
-    waves, converted, held = run(folder)
+    waves, converted, held = run(folder, send=send)
     time = waves["time"]
     release = crossings(time, signal(waves, "rst_n"), vdd / 2)
     if len(release) != 1:
@@ -106,23 +121,33 @@ def func(folder):
     for item in checks:
         state = "settled" if item.settled else "moving"
         verdict = "; ".join(item.errors) or "ok"
+        arrival = f"{item.low}-{item.high}" if item.low >= 0 else "none"
         print(f"conversion {item.index:2d}: vin {item.vin * 1e3:+8.2f} mV, lsb {item.lsb * 1e3:.3f} mV, D {item.output:2d}, "
-              f"arrival {item.low}-{item.high}, ideal {item.ideal:2d}, {state}: {verdict}")
+              f"arrival {arrival}, ideal {item.ideal:2d}, {state}: {verdict}")
         errors += bool(item.errors)
+    if held_lsb:
+        long_levels = steady_levels(time, signal(waves, "vcmd"), held_lsb)
+        for level, readers in zip(long_levels, codes.level_readers(checks, long_levels)):
+            print(f"level {level.value * 1e3:+8.3f} mV from {level.start * 1e9:7.2f} ns: judged by conversion "
+                  + ", ".join(str(item.index) for item in readers))
     setup, hold = codes.output_timing(waves, vdd, converted, first_valid)
 
     # Latches against arrival times, and VREF when the taps fire
     mismatches, vref = 0, []
     for item in converted[first_valid:]:
-        bits, ties = conversion.predicted_bits(waves, item, VREF, offset)
-        mismatches += int(np.sum((bits != item.bits) & ~ties))
+        if offset is not None:
+            bits, ties = conversion.predicted_bits(waves, item, VREF, offset)
+            mismatches += int(np.sum((bits != item.bits) & ~ties))
         vref.append(at(time, signal(waves, "vref"), item.taps))
 
     figure("code_errors", errors)
     figure("conversions_checked", len(checks))
     figure("capture_margin_ps", codes.capture_margin(converted, waves, vdd) * 1e12)
-    figure("latch_sampling_ps", offset * 1e12)
-    figure("latch_mismatches", mismatches)
+    if offset is None:
+        print("No tap gave a clean measure of the latch sampling offset, so latch_sampling_ps and latch_mismatches are not given.")
+    else:
+        figure("latch_sampling_ps", offset * 1e12)
+        figure("latch_mismatches", mismatches)
     figure("vref_min_v", np.min(vref))
     figure("vref_max_v", np.max(vref))
     figure("d_setup_ps", setup * 1e12)
@@ -238,12 +263,14 @@ def ramp(folder, lsb, latches):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "recover", "settle50", "settle200", "offset", *RAMPS])
+    parser.add_argument("bench", choices=["dnl50", "dnl200", "func", "func200", "recover", "settle50", "settle200", "offset", *RAMPS])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
         if args.bench == "func":
             func(args.folder)
+        elif args.bench == "func200":
+            func(args.folder, send=True, held_lsb=LSB[args.bench])
         elif args.bench == "recover":
             recover(args.folder)
         elif args.bench.startswith("settle"):

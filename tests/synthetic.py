@@ -12,6 +12,7 @@ TAP1 = 12e-9             # tap 1 after its launch
 OFFSET = 30e-12          # latch sampling offset
 RESOLVE = 200e-12        # latch output change after its tap edge
 CLOCK_TO_Q = 100e-12     # D change after the capture edge
+SEND = 150e-12           # SIG after the signal end
 RING = 150e6             # ringing frequency
 
 
@@ -32,8 +33,8 @@ def middle(launch):
     return launch + (TAP1 + 15 * UNIT) / 2
 
 
-def launches(count):
-    return FIRST + PERIOD * np.arange(count)
+def launches(count, period=PERIOD):
+    return FIRST + period * np.arange(count)
 
 
 def staircase(levels, lsb, periods=4, lag=17.5e-9, warmup=3):
@@ -62,9 +63,29 @@ def readers(levels, periods=4, warmup=3):
     return [warmup + periods * index + 2 for index in range(len(levels))]
 
 
+def low_at(rises, falls, taps, offset):
+    """Whether a signal with the given rising and falling edges, low at first, is low `offset` after each tap.
+
+    An edge counts once it lies no more than `offset` after the tap, compared
+    as a difference so that an edge exactly at the sampling moment falls the
+    same way for every tap.
+    """
+    times = np.concatenate((rises, falls))
+    levels = np.concatenate((np.ones(len(rises)), np.zeros(len(falls))))
+    order = np.argsort(times, kind="stable")
+    times, levels = times[order], levels[order]
+    low = np.ones(taps.shape, dtype=bool)
+    for index in np.ndindex(taps.shape):
+        happened = np.nonzero(times - taps[index] <= offset[index])[0]
+        if len(happened):
+            low[index] = levels[happened[-1]] == 0
+    return low
+
+
 def run(vins, lsb=3.125e-3, gain=1.0, late_output=0, swap_bits=False, skew=None, settle_gap=None,
-        sig_shift=0.0, command=None, tau=None, dclk_copy=False, vref=None, bursts=(), rng=None, latch_skew=None, late_changes=None, extra=3):
-    """Waveforms of len(vins) conversions, one every PERIOD, and the latch code of each.
+        sig_shift=0.0, command=None, tau=None, dclk_copy=False, vref=None, bursts=(), rng=None, latch_skew=None, late_changes=None, extra=3,
+        period=PERIOD, clear=None, send=False):
+    """Waveforms of len(vins) conversions, one every period, and the latch code of each.
 
     vins: the input each conversion sees (volts). command: breakpoints of
     VCMD; by default each input change comes settle_gap before the
@@ -76,27 +97,37 @@ def run(vins, lsb=3.125e-3, gain=1.0, late_output=0, swap_bits=False, skew=None,
     VREF (0.6 V by default). bursts: (start, amplitude) of ringing at INN.
     rng: (time, level) edges of RNG, which otherwise follows lsb. tau: VC
     follows the command through one pole. late_changes: extra delay of D
-    after the capture edge of the given conversions (seconds).
+    after the capture edge of the given conversions (seconds). clear: SIG
+    is cleared this long after each launch, as CLR does, instead of 2 ns
+    after the capture edge. send: the waveforms hold SEND, which rises SEND
+    before each conversion's SIG edge.
     """
     count = len(vins)
-    end = FIRST + (count + extra) * PERIOD
-    starts = launches(count)
+    end = FIRST + (count + extra) * period
+    starts = launches(count, period)
     skew = np.zeros(31) if skew is None else np.asarray(skew)
     taps = starts[:, None] + TAP1 + np.arange(31)[None, :] * UNIT + skew[None, :]
     sig = taps[:, 15] + np.asarray(vins) / lsb * UNIT * gain + sig_shift
     captures = taps[:, 30] + 1e-9
+    half = period / 2
     points = {}
-    points["launch"] = rail([(t, VDD) for t in starts] + [(t + PERIOD / 2, 0) for t in starts])
-    points["capclk"] = rail([(t, VDD) for t in captures] + [(t + PERIOD / 2, 0) for t in captures])
+    points["launch"] = rail([(t, VDD) for t in starts] + [(t + half, 0) for t in starts])
+    points["capclk"] = rail([(t, VDD) for t in captures] + [(t + half, 0) for t in captures])
     if dclk_copy:
         points["dclk"] = points["capclk"]
     else:
-        points["dclk"] = rail([(t, 0) for t in captures] + [(t + PERIOD / 2, VDD) for t in captures], start=VDD)
+        points["dclk"] = rail([(t, 0) for t in captures] + [(t + half, VDD) for t in captures], start=VDD)
     for k in range(31):
-        points[f"tap{k + 1}"] = rail([(t, VDD) for t in taps[:, k]] + [(t + PERIOD / 2, 0) for t in taps[:, k]])
-    points["sig"] = rail([(t, VDD) for t in sig] + [(t + 2e-9, 0) for t in captures])
+        points[f"tap{k + 1}"] = rail([(t, VDD) for t in taps[:, k]] + [(t + half, 0) for t in taps[:, k]])
+    falls = captures + 2e-9 if clear is None else starts + clear
+    points["sig"] = rail([(t, VDD) for t in sig] + [(t, 0) for t in falls])
+    if send:
+        # The falling edge launched half a period after each rising one stays between it and the next
+        rises = sig - SEND
+        drops = np.append((rises[:-1] + rises[1:]) / 2, rises[-1] + half)
+        points["send"] = rail([(t, VDD) for t in rises] + [(t, 0) for t in drops])
     latch_skew = np.zeros(31) if latch_skew is None else np.asarray(latch_skew)
-    bits = (sig[:, None] - taps > OFFSET + latch_skew[None, :]).astype(int)
+    bits = low_at(sig, falls, taps, np.broadcast_to(OFFSET + latch_skew[None, :], taps.shape)).astype(int)
     for k in range(31):
         points[f"t{k + 1}"] = rail([(taps[n, k] + RESOLVE, VDD * bits[n, k]) for n in range(count)], start=VDD)
     codes = bits.sum(axis=1)

@@ -214,6 +214,70 @@ def test_capture_margin_known_answer():
     assert margin == pytest.approx(1e-9 - synthetic.RESOLVE, abs=10e-12)
 
 
+def test_sig_edges_paired_through_send_at_a_5_ns_period():
+    # At -20 LSB the edge comes 2.6 ns before tap 16, more than half a period, and before its
+    # own clear. The first conversion at that level finds SIG still high from the one before,
+    # so it has no SIG edge of its own; the next conversion's edge lies 2.4 ns after its tap 16.
+    lsb, period = 3.125e-3, 5e-9
+    vins = [0.0] * 3 + [-20 * lsb] * 5
+    waves, _ = synthetic.run(vins, lsb=lsb, gain=1.3, period=period, clear=11.3e-9, send=True)
+    paired = conversion.conversions(waves, synthetic.VDD, 0.6, send=True)
+    nearest = conversion.conversions(waves, synthetic.VDD, 0.6)
+    taps16 = np.array([item.taps[15] for item in paired])
+    assert [item.sig - tap for item, tap in zip(paired[:3], taps16)] == pytest.approx([0.0] * 3, abs=1e-12)
+    assert np.isnan(paired[3].sig)
+    assert [item.sig - tap for item, tap in zip(paired[4:], taps16[4:])] == pytest.approx([-2.6e-9] * 4, abs=1e-12)
+    assert nearest[3].sig - taps16[3] == pytest.approx(2.4e-9, abs=1e-12)
+
+
+def test_sampling_offset_leaves_out_taps_near_a_sig_clear():
+    # At +11.5 LSB the next conversion clears SIG 50 ps after the edge, so tap 29, sampled
+    # 180 ps after the edge, reads 1 as if it came before it; twelve such taps would pull the
+    # offset below -100 ps.
+    lsb = 3.125e-3
+    waves, _ = synthetic.run([0.0] * 4 + [11.5 * lsb] * 12, lsb=lsb, period=5e-9, clear=9.7e-9, send=True)
+    found = conversion.conversions(waves, synthetic.VDD, 0.6, send=True)
+    falls = crossings(waves["time"], waves["sig"], 0.6, rising=False)
+    assert conversion.sampling_offset(conversion.offset_pairs(found, falls)) == pytest.approx(synthetic.OFFSET, abs=10e-12)
+    assert conversion.sampling_offset(conversion.offset_pairs(found)) < -100e-12
+
+
+def test_sampling_offset_leaves_out_latches_clocked_again_before_the_capture():
+    waves, _ = synthetic.run([0.0] * 8, period=5e-9, clear=11e-9)
+    found = conversion.conversions(waves, synthetic.VDD, 0.6)
+    before = conversion.offset_pairs(found)
+    assert {round(delay * 1e12) for delay, _ in before} >= {-100, 0, 100}
+    up_to_tap16 = [delay for delay, _ in conversion.offset_pairs(found[:-1]) if delay > -50e-12]
+    # the next conversion's taps 1 to 16 now fire before this capture edge, which leaves the taps
+    # after SIG, except in the last conversion
+    for item in found:
+        item.capture += 2.55e-9
+    after = conversion.offset_pairs(found)
+    kept = after[:len(after) - len(conversion.offset_pairs(found[-1:]))]
+    assert kept and all(delay < -99e-12 for delay, _ in kept)
+    assert len(before) - len(after) == len(up_to_tap16)
+
+
+def test_send_pairing_needs_send():
+    waves, _ = synthetic.run([0.0] * 6, period=5e-9, clear=11e-9)
+    with pytest.raises(WaveError):
+        conversion.conversions(waves, synthetic.VDD, 0.6, send=True)
+
+
+def test_send_pairing_needs_a_send_edge_for_every_conversion():
+    waves, _ = synthetic.run([0.0] * 6, period=5e-9, clear=11e-9, send=True)
+    waves["send"][waves["time"] > 30e-9] = 0.0
+    with pytest.raises(WaveError, match="SEND rose 4 times"):
+        conversion.conversions(waves, synthetic.VDD, 0.6, send=True)
+
+
+def test_nearest_sig_edge_within_half_the_period():
+    # At a 10 ns period an edge 4.5 ns before tap 16 is still its own
+    waves, _ = synthetic.run([-45 * 3.125e-3] * 6)
+    found = conversion.conversions(waves, synthetic.VDD, 0.6)
+    assert [item.sig - item.taps[15] for item in found[1:]] == pytest.approx([-4.5e-9] * 5, abs=1e-12)
+
+
 def test_missing_signal_fails():
     waves, _ = synthetic_run()
     del waves["tap7"]

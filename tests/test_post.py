@@ -392,3 +392,110 @@ def test_recover_post_fails_without_a_burst(tmp_path):
     waves["inn"] = -waves["vcmd"]
     synthetic.write(tmp_path / "waves.txt", waves)
     assert post.main(["recover", "--folder", str(tmp_path)]) == 1
+
+
+# func200
+
+FAST = 5e-9
+# Zero through the warm-up, -0.5, 0 and +0.5 LSB, then -20 and +20 LSB, each change 0.5 ns before a launch
+FAST_COMMAND = [(0, 0.0), (60.5e-9, 0.0), (61e-9, -0.5), (65.5e-9, -0.5), (66e-9, 0.0), (70.5e-9, 0.0), (71e-9, 0.5),
+                (80.5e-9, 0.5), (81e-9, -20.0), (115.5e-9, -20.0), (116e-9, 20.0)]
+
+
+def func200_run(folder, command=FAST_COMMAND, **options):
+    """Thirty conversions at 200 MS/s; 5 settled on the ramp around zero, 2 at -20 LSB and 3 at +20 LSB."""
+    lsb = 3.125e-3
+    command = [(moment, value * lsb) for moment, value in command]
+    moments, values = zip(*command)
+    vins = list(np.interp(synthetic.middle(synthetic.launches(30, FAST)), moments, values))
+    options = {"clear": 11e-9, "send": True, **options}
+    waves, _ = synthetic.run(vins, lsb=lsb, command=command, period=FAST, **options)
+    synthetic.write(folder / "waves.txt", waves)
+    return waves
+
+
+def test_func200_post_known_answers(tmp_path, capsys):
+    func200_run(tmp_path)
+    assert post.main(["func200", "--folder", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    found = {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines() if " = " in line)}
+    assert found["code_errors"] == 0
+    assert found["conversions_checked"] == 27
+    assert output.count(", settled: ") == 10
+    assert found["latch_sampling_ps"] == pytest.approx(synthetic.OFFSET * 1e12, abs=10)
+    assert found["latch_mismatches"] == 0
+    assert found["capture_margin_ps"] == pytest.approx((1e-9 - synthetic.RESOLVE) * 1e12, abs=2)
+    assert found["d_setup_ps"] == pytest.approx((FAST / 2 - synthetic.CLOCK_TO_Q) * 1e12, abs=2)
+    assert found["d_hold_ps"] == pytest.approx((FAST / 2 + synthetic.CLOCK_TO_Q) * 1e12, abs=2)
+    assert "judged by conversion 9, 10, 11, 12, 13" in output
+    assert "judged by conversion 19, 20" in output
+    assert "judged by conversion 26, 27, 28" in output
+
+
+def test_func200_post_counts_sig_cleared_before_the_last_taps(tmp_path, capsys):
+    # The next conversion clears SIG between taps 26 and 27, so taps 27 to 31 read 1 and the
+    # codes around zero and at -20 LSB read 5 high. At +20 LSB the edge now comes after the next
+    # clear and is held into the next conversion up to its tap 27, which reads 5.
+    func200_run(tmp_path, clear=9.58e-9)
+    assert post.main(["func200", "--folder", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "code_errors = 10" in output
+    assert output.count("more than 2 LSB from the ideal") == 5
+    assert output.count("D=5 not clipped in overrange") == 5
+    assert "latch_mismatches = 0" in output
+
+
+def test_func200_post_counts_overrange_read_as_31(tmp_path, capsys):
+    # At -20 LSB the edge reaches the signal end 0.4 ns before its own clear, so SIG is set and
+    # cleared again before tap 1 and every tap reads 1.
+    func200_run(tmp_path, gain=1.3, clear=11.3e-9)
+    assert post.main(["func200", "--folder", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "code_errors = 2" in output
+    assert output.count("D=31 not clipped in overrange") == 2
+
+
+def test_func200_post_counts_every_conversion_when_the_sampling_offset_is_unknown(tmp_path, capsys):
+    # At -20 and +20 LSB no SIG edge lies within two units of a tap, so nothing measures the
+    # latch's sampling offset and no conversion has an arrival-time code.
+    func200_run(tmp_path, command=[(0, -20.0), (80.5e-9, -20.0), (81e-9, 20.0)])
+    assert post.main(["func200", "--folder", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "code_errors = 27" in output and "conversions_checked = 27" in output
+    assert output.count("the latch sampling offset is unknown") == 27
+    assert "latch_sampling_ps =" not in output and "latch_mismatches =" not in output
+
+
+def test_func200_post_counts_a_missing_dclk_edge(tmp_path, capsys):
+    waves = func200_run(tmp_path)
+    # DCLK stays high over the capture edge of conversion 16, so nothing reads conversion 15
+    capture = synthetic.FIRST + 16 * FAST + synthetic.TAP1 + 30 * synthetic.UNIT + 1e-9
+    hidden = (waves["time"] > capture - 0.2e-9) & (waves["time"] < capture + FAST / 2 + 0.2e-9)
+    waves["dclk"][hidden] = synthetic.VDD
+    synthetic.write(tmp_path / "waves.txt", waves)
+    assert post.main(["func200", "--folder", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "code_errors = 1" in output
+    assert "conversion 15:" in output and "no DCLK edge read its D" in output
+
+
+def test_func200_post_fails_on_an_end_level_too_short_to_judge(tmp_path, capsys):
+    command = FAST_COMMAND[:-2] + [(105.5e-9, -20.0), (106e-9, 20.0)]
+    func200_run(tmp_path, command=command)
+    assert post.main(["func200", "--folder", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    assert "-62.500 mV" in output and "no settled conversion" in output
+    assert "code_errors" not in output
+
+
+def test_func200_post_fails_without_send(tmp_path, capsys):
+    func200_run(tmp_path, send=False)
+    assert post.main(["func200", "--folder", str(tmp_path)]) == 1
+    assert "no signal send" in capsys.readouterr().out
+
+
+def test_func200_post_fails_on_a_garbled_file(tmp_path, capsys):
+    func200_run(tmp_path)
+    (tmp_path / "waves.txt").write_text((CASES / "garbled_row.txt").read_text())
+    assert post.main(["func200", "--folder", str(tmp_path)]) == 1
+    assert "code_errors" not in capsys.readouterr().out

@@ -412,3 +412,43 @@ Runs stopped on a 1e-23 s step
    with trtol 7. With a 29.7 ps step it ran through, so func takes 29.7 ps
    at typical; a step tied to the corner is a workaround, and the cause in
    ngspice is not known.
+
+Model and logic
+---------------
+
+Model led the transistors by about 3 ns
+   The first model gave each bias a single pole with the time constant that
+   the front end's step responses show between 63 % and 86 % of the step.
+   Against the transistors' sine at typical its codes came up to 2 LSB early.
+   VC passes through the fold's two mirrors first, so it starts to move only
+   about 2 ns after the input (10 % at 2.0 ns to 2.5 ns), and its 63 % point
+   lies 2 ns to 3 ns later than a single pole's. The model now delays each
+   bias's target by the dead time that puts the 63 % point where the step
+   response has it (0.6 ns to 3.1 ns at typical, from each level's step), and
+   the worst code difference on the sine fell to 1 LSB.
+
+Staircase shifted by the sine's starting value
+   ngspice's SIN source gives its amplitude times sin(phase) before its delay,
+   so a sine that starts at its peak added 14.3 LSB to every staircase level
+   of the transistor run, while the model saw the levels as written. The
+   shared input now follows ngspice's rule in both, and the staircase is
+   written against it.
+
+Model run took six minutes a record
+   With a 10 ps step and automatic functions, Icarus spent about 90 us of CPU
+   on each step of the model, six minutes for 4096 conversions. Static
+   functions, a loop over the conversions in flight only, and a 0.1 ns step
+   (SINAD within 0.003 dB of a 10 ps run) bring it to about 20 s.
+
+Jittered conversions captured before their SIG edge
+   An aperture moved late by the injected jitter left its signal edge in the
+   line after its own capture, so those conversions read code 31 and the SNR
+   at 2.2 ns rms came out 7 dB instead of 18 dB. Every launch is now delayed
+   by ten sigma of the jitter and every aperture by five, so the edge always
+   lands before its capture, and the SNR follows the formula within 0.3 dB.
+
+func never read its last ramp conversion at slow_cold
+   The run ended at the capture clock of the last ramp conversion, but the
+   encoder loads a code into D only on the next conversion's capture clock,
+   so at slow_cold the +0.5 LSB conversion's code was never read and nothing
+   said so. The run now lasts until the DCLK edge that reads it (326 ns).

@@ -44,6 +44,7 @@ def build(folder):
     for vc, vcn, spacing in lines.reference:
         print(f"reference unit at VC {vc:.4f} V, VCN {vcn:.4f} V: {spacing * 1e12:7.2f} ps")
     figure("unit_ps", lines.spacing * 1e12)
+    figure("capture_ns", lines.nominal.capclk * 1e9)
     figure("tau_vc_max_ns", np.max(dynamics.tau_vc) * 1e9)
     figure("tau_vcn_max_ns", np.max(dynamics.tau_vcn) * 1e9)
     figure("latch_offset_ps", latch["sampling_ps"])

@@ -12,7 +12,7 @@ vinn inn 0 dc 0 ac 0
 vclk clk 0 dc 0 ac 0
 vrng rng 0 dc {vdd} ac 0
 vrst rst_n 0 dc {vdd} ac 0
-vref vref 0 dc 0.6 ac 0
+vvref vref 0 dc 0.6 ac 0
 xdut vdd 0 inp inn rng clk vref rst_n d0 d1 d2 d3 d4 dclk pundel
 cd0 d0 0 10f
 cd1 d1 0 10f
@@ -26,8 +26,8 @@ cdclk dclk 0 10f
 foreach pin inp inn clk rng rst vref
   alter v$pin ac = 1m
   ac lin 1 10meg 10meg
-  let c_ff = -imag(i(v$pin)[0])/(2*pi*10meg*1m)*1e15
-  echo "cin_${pin}_ff = $&c_ff"
+  let c_ff = -imag(i(v$pin))/(2*pi*10meg*1m)*1e15
+  echo "cin_ff_$pin = $&c_ff"
   alter v$pin ac = 0
   destroy all
 end

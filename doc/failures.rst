@@ -452,3 +452,12 @@ func never read its last ramp conversion at slow_cold
    encoder loads a code into D only on the next conversion's capture clock,
    so at slow_cold the +0.5 LSB conversion's code was never read and nothing
    said so. The run now lasts until the DCLK edge that reads it (326 ns).
+
+Planted front-end fault could catch nothing
+   The first model-moving fault, one half of R50 drawn ten times too long,
+   took the model's SNDR at typical from 28.3 dB to 24.9 dB. The sign-off
+   tool judges a row over all its corners, and model_sndr already misses at
+   slow_cold, so the fault could turn no passing row into a failing one. Its
+   jitter figure moved from 0.25 dB to 0.81 dB, inside the 1 dB limit. The
+   fault is now the range switch's gates swapped, which leaves the +-50 mV
+   range with about a quarter of its gain and is aimed at the jitter row.

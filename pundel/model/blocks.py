@@ -303,8 +303,10 @@ def lines_sweep(folder, transfer):
 
     # Sweep: the signal row's biases change just before each launch, once the
     # last signal edge is out, and the reference row's while the edge is still
-    # in its first half. After a launch whose taps are read, the next change
-    # waits for tap 31 with a reference row 35 % slower than nominal.
+    # in its first half. A launch below zero input is given the nominal flight
+    # and one above it 1.25 units a LSB, which holds for any gain up to 1.25.
+    # After a launch whose taps are read, the next change waits for tap 31
+    # with a reference row 35 % slower than nominal.
     def level(value, name):
         return float(np.interp(value * LSB[50], path.vin, getattr(path, name)))
 
@@ -320,7 +322,7 @@ def lines_sweep(folder, transfer):
         moments.append(now)
         signal_changes.append((0.0 if index == 0 else now + lag - 0.5e-9, bias))
         reference_changes.append((0.0 if index == 0 else now + lag + 0.5 * nominal.taps[0], reference))
-        late = nominal.send + (1.25 * min(value, 40) if value > 0 else 0.5 * max(value, -16)) * spacing
+        late = nominal.send + 1.25 * min(max(value, 0), 40) * spacing
         wait = late + 0.6e-9
         if moved is not None:
             wait = max(wait, 1.35 * nominal.taps[-1] - 0.5 * nominal.taps[0] + 0.3e-9)

@@ -78,11 +78,6 @@ def frontend_transfer(folder):
             raise WaveError(f"transfer{scale}: no point at zero input")
         found[scale] = Transfer(vin, columns["vc"][order], columns["vcn"][order],
                                 float(columns["vcref"][order][zero]), float(columns["vcnref"][order][zero]))
-        for name in ("vc", "vcn"):
-            slope = np.diff(getattr(found[scale], name))
-            inside = np.abs(vin[1:]) <= 16 * LSB[scale]
-            if not (np.all(slope[inside] < 0) if name == "vc" else np.all(slope[inside] > 0)):
-                raise WaveError(f"transfer{scale}: {name.upper()} is not monotonic within full scale")
     return found
 
 

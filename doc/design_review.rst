@@ -385,3 +385,10 @@ the whole circuit that is kept outside the project.
        difference held to 1 LSB by a row of the project's own (model_sine),
        with both SINADs printed. model prints the model's SNDR at every
        corner.
+   * - R33
+     - S
+     - Documents called slow_hot's DNL unmeasured, though dnl50's levels give
+       code 1 2.4 LSB wide or more, and settling graded at 20 ns, though typ
+       and fast_hot grade 24 to 26 ns after the step.
+     - Corrected.
+     - dnl50, settle50, settle200

@@ -413,6 +413,16 @@ Runs stopped on a 1e-23 s step
    at typical; a step tied to the corner is a workaround, and the cause in
    ngspice is not known.
 
+DNL past the limit at slow_hot
+   A separate dnl50 run at slow process, 1.08 V and 105 C (extracted array)
+   compressed the lower half of the transfer: -16 LSB read -13.33 and
+   -20 LSB -15.02 tap spacings, so code 1 is at least 2.4 LSB wide, a DNL
+   of about +1 LSB against +0.9. The cause is the INP device, which leaves
+   saturation at -FS there (13 mV short in the frontend bench). Not fixed:
+   the fix is saturation margin at -FS for every device of the signal path
+   at the crossed corners, and the case stands in ``signoff/pending``
+   (crossed-pair-headroom).
+
 Model and logic
 ---------------
 

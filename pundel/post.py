@@ -192,7 +192,7 @@ def time_constant(time, value, moment, before, after):
 
 
 def settle(folder):
-    """Conversions 20 ns after a step up and a step down, against the last conversion of the level stepped to.
+    """First conversions mid-line 20 ns or more after a step up and a step down, against the last conversion of the level stepped to.
 
     Each level after a step is read again by its last conversion with two
     before it at the level, which the deck places at least 30 ns after the

@@ -3,7 +3,8 @@
 
 * Steps
 * The input steps up 0.35 ns before launch 2 and down 0.35 ns before launch 7.
-* The conversion whose edge is mid-line 20 ns after a step is launch 3 or 4
+* The first conversion whose edge is mid-line 20 ns or more after a step (the
+* graded one, mid-line about 24 to 26 ns after it at typ and fast_hot) is launch 3 or 4
 * on the way up and launch 9 on the way down, and the next one, 10 ns later,
 * reads the settled level; at slow_cold the edge of launch 4 at +FS leaves the
 * line about 22 ns after it, before the step down.

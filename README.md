@@ -22,13 +22,13 @@ The figures are from `signoff run signoff/pundel.toml` in a clean-clone run of `
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
 | Wrong output codes, 100 MS/s, both ranges, typical and every corner | 0 | 0 | yes | func, extracted array |
-| DNL, ±50 mV | −0.08 (fast_hot) to +0.48 LSB (slow_cold) | ±0.9 LSB | yes | dnl50, extracted array |
+| DNL, ±50 mV | −0.08 (fast_hot) to +0.48 LSB (slow_cold); at slow_hot code 1 is at least 2.4 LSB wide, about +1 LSB | ±0.9 LSB | yes at typ, slow_cold and fast_hot; **no** at slow_hot (`signoff/pending`) | dnl50, extracted array; slow_hot from a separate dnl50 run |
 | DNL, ±200 mV | −0.06 (fast_hot) to +0.34 LSB (slow_cold) | ±0.9 LSB | yes | dnl200, extracted array |
 | Missing codes, both ranges | 0 | 0 | yes | dnl50, dnl200, extracted array |
 | Gain error, ±50 mV | −9.5 % (slow_cold) | ±15 % | yes | dnl50, extracted array |
 | Gain error, ±200 mV | −4.3 % (slow_cold) | ±15 % | yes | dnl200, extracted array |
-| Error 20 ns after a full-scale step, ±50 mV | 1.06 LSB (slow_cold) | 1 LSB | **no** | settle50, extracted array |
-| Error 20 ns after a full-scale step, ±200 mV | 0.56 LSB (slow_cold) | 1 LSB | yes | settle200, extracted array |
+| Error 20 ns after a full-scale step, ±50 mV | 1.06 LSB (slow_cold), graded on the first conversion whose signal edge is mid-line 20 ns or more after the step, which at typical and fast_hot is mid-line 4 to 6 ns later, so not the worst clock phase | 1 LSB | **no** | settle50, extracted array |
+| Error 20 ns after a full-scale step, ±200 mV | 0.56 LSB (slow_cold), graded on the first conversion whose signal edge is mid-line 20 ns or more after the step, which at typical and fast_hot is mid-line 4 to 6 ns later, so not the worst clock phase | 1 LSB | yes | settle200, extracted array |
 | Input offset sigma, ±50 mV, typical | 2.20 mV (mean 0.31 mV) | 3.1 mV | yes | offset, 30 samples, extracted array |
 | Supply power, typical, 1.2 V, 100 MS/s | 2.71 mW | 3 mW | yes | power, extracted array |
 | Bias start-up after 10 us and 1 ms ramps | 0 us | 2 us | yes | startup, schematic |

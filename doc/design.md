@@ -50,7 +50,7 @@ Each bench is an ngspice deck in `bench/`. The decks write their waveforms and t
 | recover | Converter core on held inputs: a ringing burst at zero after 90 ns, RNG to ±200 mV and back, a burst at +8 LSB | ring_mv, ring_error_lsb, rng_recovery_ns |
 | dnl50, dnl200 | Staircase of 15 levels (0, ±4, ±8, ±12, ±14, ±16, ±18, ±20 LSB) in one transient; transitions interpolated from the arrival times of each level's reading conversion | dnl_min_lsb, dnl_max_lsb, missing_codes, gain_error_pct, hd2_lsb, Vsd of both pair devices and of the tails |
 | ramp50low, ramp50high | Ramp of 0.5 LSB a conversion through the latches on ±50 mV, from −19.5 to −8.5 LSB (codes 0 to 5) and from +8.5 to +19.5 LSB (codes 26 to 31), each after three conversions at its first level, slow_cold only | missing_codes from the latch bits |
-| settle50, settle200 | Full-scale step up and back down in one transient; the conversion whose signal edge is mid-line 20 ns after each step against the steady-state code of the level it stepped to | error_lsb, tau_vc_ns |
+| settle50, settle200 | Full-scale step up and back down in one transient, each 0.35 ns before a launch; the first conversion whose signal edge is mid-line 20 ns or more after each step, against the steady-state code of the level it stepped to. At typical and fast_hot that conversion is mid-line 4 to 6 ns later than 20 ns, so the figure is not that of the worst clock phase | error_lsb, tau_vc_ns |
 | offset | Zero input on ±50 mV, read by the sixth conversion (the first launched 50 ns after the operating point), 30 fixed-seed mismatch samples | offset_mv (input at transition 16, from arrival times) |
 | power | Whole circuit with the encoder as its synthesized kit-cell netlist, supply current over two periods from 60 ns | power_mw |
 | startup | Bias loaded by the real front end (`bench/lib/bias_loads.spice`), supply ramps of 10 us and 1 ms | time_us, ibias_ua |
@@ -207,7 +207,7 @@ The reset test is part of the same run. D must be known and zero from the asynch
 | sf | 0 us | −4.4 dB | −22 mV | 90 ps, 243 ps | 134.0 ps, 0.66 % |
 | fs | 0 us | −5.2 dB | +66 mV | 50 ps, 192 ps | 132.9 ps, 0.47 % |
 
-What failed: start-up takes 2.05 us at slow_hot against 2 us, and the INP device leaves saturation at −FS on ±50 mV at the hot corners at 1.08 V and at sf. A dnl50 run at slow_hot shows what that costs: the lower half of the transfer compresses (−16 LSB reads −13.3 and −20 LSB reads −15.0 tap spacings, while the upper half stays within 0.25 LSB), so transition 1 lies beyond the staircase and the run gives no DNL or gain figure. Each stands in `signoff/pending`.
+What failed: start-up takes 2.05 us at slow_hot against 2 us, and the INP device leaves saturation at −FS on ±50 mV at the hot corners at 1.08 V and at sf. A separate dnl50 run at slow_hot (extracted array) shows what that costs: the lower half of the transfer compresses (−16 LSB reads −13.33 and −20 LSB −15.02 tap spacings, while the upper half stays within 0.25 LSB), so transition 1 lies near −20 LSB and transition 2 near −17.6 LSB, and code 1 is at least 2.4 LSB wide. That is a DNL of about +1 LSB, so the ±50 mV range fails the DNL row at slow_hot. dnl200 at slow_hot and dnl50 at typ_hot_low and fast_hot_low were not run. Each stands in `signoff/pending`.
 
 The start-up figure is not a slow start. On the 1 ms ramp the core is running well before the end (17.4 uA at 0.97 V at slow_hot), and its current simply follows the supply up to the last step. At 1.08 V the NMOS under PB has only 0.126 V of Vds and leaves saturation, so the core current moves 2.5 % for 1 % of supply at slow_hot (2.2 to 2.4 at typ_hot_low, fast_hot_low and slow_cold_rbcs, below 2 elsewhere). Any corner above 2 misses the 2 % band when the supply enters its 1 % band, and the start-up branch, which carries less than 10 nA once the core runs, cannot change that. The fix belongs to the core (see "Core current followed the supply" in `failures.rst`).
 

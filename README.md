@@ -13,7 +13,7 @@ It does not compare voltages. A PMOS degenerated pair and a folded output stage 
                                                                                       VREF ──> latches
 ```
 
-This README gives the sign-off results and how to run them. The design notes (`doc/design.md`), the datasheet (`doc/datasheet.md`), the design review (`doc/design_review.rst`) and the design failures (`doc/failures.rst`) are in `doc/`.
+This README gives the sign-off results and how to run them. The design notes (`doc/design.md`), the design review (`doc/design_review.rst`) and the design failures (`doc/failures.rst`) are in `doc/`. The datasheet is not written yet (`signoff/pending`).
 
 ## Results
 

@@ -1,6 +1,6 @@
 # PUNDEL design notes
 
-These notes explain how PUNDEL works and how we verify it, for a designer who integrates or changes it. The datasheet (`datasheet.md` beside these notes) gives its figures, `design_review.rst` the faults found in the plan and the circuits, and `failures.rst` the design failures met on the way.
+These notes explain how PUNDEL works and how we verify it, for a designer who integrates or changes it. `design_review.rst` beside these notes gives the faults found in the plan and the circuits, and `failures.rst` the design failures met on the way. The README gives the sign-off figures; the datasheet is not written yet (`signoff/pending`).
 
 ## Operation
 

@@ -100,6 +100,23 @@ These are the places where the design differs from the plan in `architecture.md`
 
 ## CPU time
 
-CPU time and iterations of one run of each bench, from ngspice's own counts (Total analysis time, Total iterations), in the clean-clone run of `.ci/run` at commit 15bddbf on this machine (eight cores). For model and agree the figures add up the block runs and the transistor run; their Icarus runs took about 1.5 minutes a corner more.
+CPU time and iterations of one run of each bench, from ngspice's own counts (Total analysis time, Total iterations), in the clean-clone run of `.ci/run` at commit ff81d8b on 2026-12-22 on this machine (eight cores, empty HOME). For model and agree the figures add up the ngspice block runs and, for agree, the transistor run; their Icarus runs are not counted. power prints no iteration count and tapspacing neither count.
 
-CPUTABLE
+| Bench | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| func | 17.9 min, 73,762 | 12.6 min, 49,751 | 25.3 min, 105,176 |
+| func200 | 8.1 min, 39,215 | 5.3 min, 24,848 | 10.4 min, 51,458 |
+| dnl50 | 24.0 min, 136,639 | 24.3 min, 142,336 | 23.4 min, 137,219 |
+| dnl200 | 23.5 min, 137,039 | 24.7 min, 143,120 | 21.0 min, 138,459 |
+| settle50 | 2.6 min, 16,175 | 2.6 min, 16,353 | 2.7 min, 18,107 |
+| settle200 | 2.5 min, 16,220 | 2.5 min, 16,483 | 2.6 min, 17,934 |
+| recover | 6.2 min, 44,442 | 6.1 min, 42,497 | 7.1 min, 49,961 |
+| offset (30 samples) | 65.0 min, 442,231 | | |
+| power | 6.4 min | | |
+| ramp50low, ramp50high | | 9.0 min, 45,409; 8.7 min, 43,883 | |
+| startup | 0.4 min, 41,143 | 0.4 min, 41,340 | 0.4 min, 41,009 |
+| loop | 0.0 min, 129 | 0.0 min, 93 | 0.0 min, 84 |
+| model (block runs) | 3.8 min, 83,839 | 4.8 min, 93,479 | 3.3 min, 79,752 |
+| agree (block runs and transistor run) | 13.1 min, 149,773 | | |
+
+The converter's benches took 371 CPU-minutes and 2.48 million iterations in all, and the planted faults' runs 11 CPU-minutes and 0.38 million more. The whole `.ci/run` took 64 minutes (404 CPU-minutes of user time), with the converter's spec check taking 3,059 s of it. R16's budget of 45 minutes and 300 CPU-minutes stands in `signoff/pending` (ci-budget).

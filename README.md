@@ -119,4 +119,4 @@ CPU time and iterations of one run of each bench, from ngspice's own counts (Tot
 | model (block runs) | 3.8 min, 83,839 | 4.8 min, 93,479 | 3.3 min, 79,752 |
 | agree (block runs and transistor run) | 13.1 min, 149,773 | | |
 
-The converter's benches took 371 CPU-minutes and 2.48 million iterations in all, and the planted faults' runs 11 CPU-minutes and 0.38 million more. The whole `.ci/run` took 64 minutes (404 CPU-minutes of user time), with the converter's spec check taking 3,059 s of it. R16's budget of 45 minutes and 300 CPU-minutes stands in `signoff/pending` (ci-budget).
+The converter's benches took 371 CPU-minutes and 2.48 million iterations in all, and the planted faults' runs 11 CPU-minutes and 0.38 million more, about 2.86 million iterations over every run that prints a count. The whole `.ci/run` took 64 minutes (404 CPU-minutes of user time), with the converter's spec check taking 3,059 s of it. This misses the plan's budgets: 45 minutes and 300 CPU-minutes for the second cut (R16), and 1.4 million iterations for the third. It stands in `signoff/pending` (ci-budget).

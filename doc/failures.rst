@@ -414,7 +414,8 @@ Runs stopped on a 1e-23 s step
    ngspice is not known.
 
 DNL past the limit at slow_hot
-   A separate dnl50 run at slow process, 1.08 V and 105 C (extracted array)
+   dnl50 at slow process, 1.08 V and 105 C (extracted array, signoff sim
+   of signoff/crossed/pundel.toml at commit c50b21c)
    compressed the lower half of the transfer: -16 LSB read -13.33 and
    -20 LSB -15.02 tap spacings, so code 1 is at least 2.4 LSB wide, a DNL
    of about +1 LSB against +0.9. The cause is the INP device, which leaves

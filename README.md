@@ -22,7 +22,7 @@ The figures are from `signoff run signoff/pundel.toml` in a clean-clone run of `
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
 | Wrong output codes, 100 MS/s, both ranges, typical and every corner | 0 | 0 | yes | func, extracted array |
-| DNL, ±50 mV | −0.08 (fast_hot) to +0.48 LSB (slow_cold); at slow_hot code 1 is at least 2.4 LSB wide, about +1 LSB | ±0.9 LSB | yes at typ, slow_cold and fast_hot; **no** at slow_hot (`signoff/pending`) | dnl50, extracted array; slow_hot from a separate dnl50 run |
+| DNL, ±50 mV | −0.08 (fast_hot) to +0.48 LSB (slow_cold); at slow_hot code 1 is at least 2.4 LSB wide, about +1 LSB | ±0.9 LSB | yes at typ, slow_cold and fast_hot; **no** at slow_hot (`signoff/pending`) | dnl50, extracted array; slow_hot from `signoff sim signoff/crossed/pundel.toml dnl50 --corner slow_hot` at commit c50b21c, extracted array |
 | DNL, ±200 mV | −0.06 (fast_hot) to +0.34 LSB (slow_cold) | ±0.9 LSB | yes | dnl200, extracted array |
 | Missing codes, both ranges | 0 | 0 | yes | dnl50, dnl200, extracted array |
 | Gain error, ±50 mV | −9.5 % (slow_cold) | ±15 % | yes | dnl50, extracted array |

@@ -207,7 +207,7 @@ The reset test is part of the same run. D must be known and zero from the asynch
 | sf | 0 us | −4.4 dB | −22 mV | 90 ps, 243 ps | 134.0 ps, 0.66 % |
 | fs | 0 us | −5.2 dB | +66 mV | 50 ps, 192 ps | 132.9 ps, 0.47 % |
 
-What failed: start-up takes 2.05 us at slow_hot against 2 us, and the INP device leaves saturation at −FS on ±50 mV at the hot corners at 1.08 V and at sf. A separate dnl50 run at slow_hot (extracted array) shows what that costs: the lower half of the transfer compresses (−16 LSB reads −13.33 and −20 LSB −15.02 tap spacings, while the upper half stays within 0.25 LSB), so transition 1 lies near −20 LSB and transition 2 near −17.6 LSB, and code 1 is at least 2.4 LSB wide. That is a DNL of about +1 LSB, so the ±50 mV range fails the DNL row at slow_hot. dnl200 at slow_hot and dnl50 at typ_hot_low and fast_hot_low were not run. Each stands in `signoff/pending`.
+What failed: start-up takes 2.05 us at slow_hot against 2 us, and the INP device leaves saturation at −FS on ±50 mV at the hot corners at 1.08 V and at sf. dnl50 at slow_hot (`signoff sim signoff/crossed/pundel.toml dnl50 --corner slow_hot` at commit c50b21c, extracted array) shows what that costs: the lower half of the transfer compresses (−16 LSB reads −13.33, −18 LSB −14.24 and −20 LSB −15.02 tap spacings, while the upper half stays within 0.25 LSB), so transition 1 lies near −20 LSB and transition 2 near −17.6 LSB, and code 1 is at least 2.4 LSB wide. That is a DNL of about +1 LSB, so the ±50 mV range fails the DNL row at slow_hot. dnl200 at slow_hot and dnl50 at typ_hot_low and fast_hot_low were not run. Each stands in `signoff/pending`.
 
 The start-up figure is not a slow start. On the 1 ms ramp the core is running well before the end (17.4 uA at 0.97 V at slow_hot), and its current simply follows the supply up to the last step. At 1.08 V the NMOS under PB has only 0.126 V of Vds and leaves saturation, so the core current moves 2.5 % for 1 % of supply at slow_hot (2.2 to 2.4 at typ_hot_low, fast_hot_low and slow_cold_rbcs, below 2 elsewhere). Any corner above 2 misses the 2 % band when the supply enters its 1 % band, and the start-up branch, which carries less than 10 nA once the core runs, cannot change that. The fix belongs to the core (see "Core current followed the supply" in `failures.rst`).
 

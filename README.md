@@ -17,7 +17,7 @@ This README gives the sign-off results and how to run them. The design notes (`d
 
 ## Results
 
-The figures are from `signoff run signoff/pundel.toml` in a clean-clone run of `.ci/run` at commit 15bddbf on 2026-12-22 (every bench at typ, slow_cold and fast_hot, offset with 30 fixed-seed mismatch samples). The line array is simulated from its extracted layout and the other blocks from their schematics; the model rows come from the real-number model, whose parameters came from block runs in the same sign-off run. The worst corner is given.
+The figures are from `signoff run signoff/pundel.toml` in a clean-clone run of `.ci/run` at commit c50b21c on 2026-12-22 (`CI=true`, a new temporary folder and an empty HOME; every bench at typ, slow_cold and fast_hot, offset with 30 fixed-seed mismatch samples), except the slow_hot DNL figure, whose run the row names. The line array is simulated from its extracted layout and the other blocks from their schematics; the model rows come from the real-number model, whose parameters came from block runs in the same sign-off run. The worst corner is given.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures are from `signoff run signoff/pundel.toml` in a clean-clone run of `
 | Bias start-up after 10 us and 1 ms ramps | 0 us | 2 us | yes | startup, schematic |
 | Bias core current after start-up | 21.8 uA (slow_cold) | at least 5 uA | yes | startup, schematic |
 | Largest bias loop gain | −4.4 dB (slow_cold) | −1 dB | yes | loop, schematic |
-| Model SNDR, 9.1 MHz, −1 dBFS, ±50 mV | 26.15 dB (slow_cold), 28.29 dB at typ, 28.05 dB at fast_hot | at least 27 dB | **no** | model |
+| Model SNDR, 9.1 MHz, −1 dBFS, ±50 mV | 26.15 dB (slow_cold), 28.28 dB at typ, 27.79 dB at fast_hot | at least 27 dB | **no** | model |
 | Model SNR against −20 log10(2 pi f tau) | 0.32 dB (slow_cold) | 1 dB | yes | model |
 | Model static transfer against the transistors, typical | 0.86 LSB | 1 LSB | yes | agree, model and extracted array |
 | Encoder bench failures, unknown outputs after reset | 0, 0 | 0 | yes | logic, Icarus |
@@ -54,7 +54,7 @@ Rows of the project's own, from the design reviews:
 | Latch bits against arrival times | 0 | 0 | yes | func, extracted array |
 | D setup to, and hold after, the rising DCLK edge | 3580 ps (fast_hot), 4233 ps (slow_cold) | at least 404 ps, 95 ps | yes | func, extracted array |
 
-The rows that are not met stand in `signoff/pending` with their best figures and reasons, together with the open cases of the reviews. That run ended in SIGNOFF PASS for the line array (`signoff/pundel_lines.toml`). For the converter it ended in SIGNOFF FAIL, because the first model-moving fault was aimed at model_sndr, which already misses at slow_cold, so it could catch nothing; it was replaced by the range-switch fault, which was checked on its own at typical (see "CPU time").
+The rows that are not met stand in `signoff/pending` with their best figures and reasons, together with the open cases of the reviews. That run ended in SIGNOFF PASS for the line array (`signoff/pundel_lines.toml`) and in SIGNOFF OPEN for the converter: every failing row stands in `signoff/pending`, and all three planted faults were caught.
 
 ## Commands
 
@@ -119,4 +119,4 @@ CPU time and iterations of one run of each bench, from ngspice's own counts (Tot
 | model (block runs) | 3.8 min, 83,839 | 4.8 min, 93,479 | 3.3 min, 79,752 |
 | agree (block runs and transistor run) | 13.1 min, 149,773 | | |
 
-The converter's benches took 371 CPU-minutes and 2.48 million iterations in all, and the planted faults' runs 11 CPU-minutes and 0.38 million more, about 2.86 million iterations over every run that prints a count. The whole `.ci/run` took 64 minutes (404 CPU-minutes of user time), with the converter's spec check taking 3,059 s of it. This misses the plan's budgets: 45 minutes and 300 CPU-minutes for the second cut (R16), and 1.4 million iterations for the third. It stands in `signoff/pending` (ci-budget).
+The converter's benches took 371 CPU-minutes and 2.48 million iterations in all, and the planted faults' runs 11 CPU-minutes and 0.38 million more, about 2.86 million iterations over every run that prints a count. The whole `.ci/run` took 64 minutes (404 CPU-minutes of user time), with the converter's spec check taking 3,059 s of it. The run of c50b21c behind the results above gave the same iteration counts, 373 CPU-minutes for the converter's benches and 64 minutes in all. This misses the plan's budgets: 45 minutes and 300 CPU-minutes for the second cut (R16), and 1.4 million iterations for the third. It stands in `signoff/pending` (ci-budget).
